@@ -1,0 +1,49 @@
+PYTHON ?= python3
+TOOL = .venv/bin/similar-cells
+HDL21 = .venv-hdl21/bin/python
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: dac8 sizes design netlists layout signoff test clean
+
+# MAIN JOB
+dac8: sizes netlists layout signoff
+
+# VENVS
+.venv/bin/similar-cells: pyproject.toml
+	$(PYTHON) -m venv .venv
+	.venv/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+$(HDL21): generators/requirements.txt
+	$(PYTHON) -m venv .venv-hdl21
+	.venv-hdl21/bin/pip install --quiet -r generators/requirements.txt
+	touch $@
+
+# SIZING
+# Rebuilt copies for the sign-off's [[rebuilt]] check; `make design` renews the committed ones.
+sizes: $(TOOL)
+	$(TOOL) process --output build/design/process.toml --work build/process
+	$(TOOL) size dac8 --process design/process.toml --output build/design/dac8.sizes.toml
+
+design: $(TOOL)
+	$(TOOL) process --output design/process.toml --work build/process
+	$(TOOL) size dac8
+
+# VIEWS
+netlists: $(HDL21)
+	$(HDL21) generators/netlists.py --sizes design/dac8.sizes.toml --out build/netlists
+
+layout:
+	mkdir -p build/gds
+	klayout -zz -r layout/unit_cell.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/unit_cell.gds
+
+# SIGN-OFF
+signoff:
+	signoff run signoff/dac8.toml
+
+test: $(TOOL) $(HDL21)
+	.venv/bin/python -m pytest -q
+
+clean:
+	rm -rf build

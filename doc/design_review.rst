@@ -1,0 +1,64 @@
+Design review of the plan
+=========================
+
+The plan of the project was reviewed once before any design work. Every fault below was fixed in the plan, and none eased a requirement or a limit. This table tracks each finding through to the test or run that covers it in this repository. A row whose part is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, in this repository
+   * - R1
+     - high
+     - The column's foot diode was fed from IOUTP, which only sinks, so I_col was zero at every code.
+     - IOUTP sinks from a PMOS mirror whose input a regulated stage holds inside VDDA − 0.5 V to VDDA.
+     - Not built yet. The compute-in-memory column stands as cim16:all in signoff/pending.
+   * - R2
+     - high
+     - unit_cell ran its cascode and switch at a quarter of a unary cell's current density, so the switch low level and the impedance proved there did not hold in the array.
+     - A cell of n units is an exact n-fold copy of the LSB slice, with n sources, n cascode fingers and n switch fingers.
+     - The generator (generators/current_cell.py) draws n separate sources, cascodes and switch fingers, and the layout script takes n. The cells of 2 and 4 units and their rows are not built yet.
+   * - R3
+     - medium
+     - The analog current counted the output currents and IREF twice.
+     - Loads and IREF hang on a fixture supply of their own, and each current is counted once.
+     - Not built yet. The static bench comes with the converter's top (dac8:spec:analog_current in signoff/pending).
+   * - R4
+     - medium
+     - VSWH from a 31.4 µA bias branch sagged by about 0.2 V after a 0 to 255 step.
+     - VSWH and VSWL come from low-impedance followers on VDDD with at least 10 pF of decoupling.
+     - Not built yet. In unit_cell the rails are ports, fed by bench sources. The followers come with the switch array.
+   * - R5
+     - high
+     - The CI budget did not close.
+     - The dynamic benches are budgeted at three corners, and the static and dynamic lines are timed before the top is integrated.
+     - Partly. doc/unit_cell.rst records the time of each sign-off check of this run. The converter's lines are not timed yet.
+   * - R6
+     - medium
+     - With the gate held at a fixed voltage, halving L raised σ/I by only √2, so the planted fault was often missed.
+     - The unit bench feeds its gate line from a diode of 64 kit devices at W_u and L_u with mm_ok = 0, fed with 64 I_u.
+     - benches/unit.sp and the fault half_unit_length in signoff/dac8.toml. doc/unit_cell.rst gives both margins on the same 60 seeds.
+   * - R7
+     - medium
+     - Equation 11 bounds the error at full scale against a line through zero, which is conservative for the endpoint-fit INL of the specification.
+     - The tool keeps equation 11 as published and adds the endpoint-fit form with the Brownian-bridge quantile a as a named adaptation.
+     - tests/test_yield.py checks each form against 10,000 behavioural arrays, judged by the INL definition that it models.
+   * - R8
+     - medium
+     - The specification's 5 MΩ unit impedance allows 0.81 LSB of single-ended INL with 250 Ω loads.
+     - The sizes file carries a design target of 16 MΩ per LSB at VDDA − 0.5 V.
+     - The project's row unit_rout_design in signoff/dac8.toml, on the extracted unit_cell. The unary-slice row comes with the cell of 4 units.
+   * - R9
+     - low
+     - `make netlists` wrote the committed netlists, so the comparison of committed and rebuilt netlists compared a file with itself.
+     - `make netlists` writes build/netlists, and a [[rebuilt]] entry compares cells/ with it.
+     - The [[rebuilt]] entries of signoff/dac8.toml, which also compare the committed process data and sizes with the ones CI rebuilds.
+   * - R10
+     - low
+     - The column's row sources, sized at one column current, fell into weak inversion at code 1 with about 28 % spread.
+     - The column's table states its lowest code, and the row source is sized there with the gm/ID form.
+     - Not built yet (cim16:all in signoff/pending).
