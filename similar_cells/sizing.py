@@ -10,11 +10,12 @@ from .toml_text import dump
 CASCODE_LENGTH_UM = 0.45     # kit minimum for sg13_hv_nmos
 SWITCH_LENGTH_UM = 0.45
 OFF_MARGIN_V = 0.4           # off switch gate below its threshold at the tail node
+DRIVE_OVERDRIVE_V = 0.3      # least overdrive of the driver's nmos, gate at VDDD and source at VSWL
 
 # Latch and driver devices. The driver's pmos is wide and its nmos narrow, so its outputs
 # rise faster than they fall and the switch gates cross high.
 LATCH = {"wn_um": 0.6, "ln_um": 0.45, "wp_um": 1.0, "lp_um": 0.4}
-DRIVER = {"wn_um": 0.6, "ln_um": 0.45, "wp_um": 2.0, "lp_um": 0.4}
+DRIVER = {"wn_um": 1.0, "ln_um": 0.45, "wp_um": 2.0, "lp_um": 0.4}
 
 TARGET_KEYS = {
     "converter": ["resolution_bits", "unary_bits", "binary_bits", "full_scale_ma", "unary_weight"],
@@ -154,10 +155,20 @@ def size_unit(target, tt, sizing, current_a, overdrive_v, sigma_target):
 
 # FIRST GATE VOLTAGES
 
-def first_biases(target, tt, current_a, w_um):
+def driver_low_limit(vddd_v, slow):
+    """Highest VSWL that the driver's nmos still pulls down to, with its body at VSS, at the slow corner."""
+    level = vddd_v
+    for _ in range(100):
+        level = vddd_v - slow.vt_body(min(max(level, 0.0), slow.body["vsb_v"][-1])) - DRIVE_OVERDRIVE_V
+    return level
+
+
+def first_biases(target, tt, slow, current_a, w_um):
     """Gate voltages from an even split of the minimum output voltage over source, cascode and switch.
 
-    V_T of the cascode and switch is taken at their own source voltage. Equations 15 and 16 replace this.
+    V_T of the cascode and switch is taken at their own source voltage. VSWL lies an off margin
+    below the switch threshold, and no higher than the driver can pull at the lowest VDDD.
+    Equations 15 and 16 replace this.
     """
     supply = target["supply"]
     output_min = supply["vdda_min_v"] - supply["output_swing_v"]
@@ -171,7 +182,7 @@ def first_biases(target, tt, current_a, w_um):
         "tail_v": round(tail, 4),
         "vcas_v": round(source_drain + tt.vt_body(source_drain) + cascode_overdrive, 3),
         "vswh_v": round(tail + tt.vt_body(tail) + switch_overdrive, 3),
-        "vswl_v": round(tail + tt.vt_body(tail) - OFF_MARGIN_V, 3),
+        "vswl_v": round(min(tail + tt.vt_body(tail) - OFF_MARGIN_V, driver_low_limit(supply["vddd_min_v"], slow)), 3),
     }
 
 
@@ -206,7 +217,7 @@ def size(target_path, process_path):
 
     w_um, l_um, area, aspect = size_unit(target, tt, sizing, current_a, overdrive, sigma_target)
     predicted = {name: unit_spread(Process(data, device, name), w_um, l_um, current_a) for name in ("tt", "ss", "ff")}
-    biases = first_biases(target, tt, current_a, w_um)
+    biases = first_biases(target, tt, Process(data, device, "ss"), current_a, w_um)
 
     sizes = {
         "target": {"file": str(target_path), "process": str(process_path), "kit": data["kit"]},
