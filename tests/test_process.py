@@ -1,13 +1,15 @@
+import tomllib
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from similar_cells import process
+from similar_cells import process, sizing, spice
 from similar_cells.kit import SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
 TOOL = Path(sys.executable).with_name("similar-cells")
 
 VT = 0.6         # V
@@ -82,3 +84,48 @@ def test_process_command_refuses_unknown_kit(tmp_path):
     assert "kit nokit is not supported" in done.stderr
     assert not output.exists()
     assert not work.exists()
+
+
+# PROCESS DATA AGAINST A SECOND SIMULATION
+
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_gm_id_of_sized_unit_against_operating_point(corner, tmp_path):
+    # The kit model's own gm and ids at the unit's operating point, diode-connected at I_u
+    sizes = tomllib.loads((ROOT / "design/dac8.sizes.toml").read_text())
+    unit = sizes["unit"]
+    setting = spice.CORNERS[corner]
+    deck = "\n".join([
+        "* unit operating point",
+        spice.header(KIT, setting["process"], setting["temp"]),
+        f"iref 0 gate {unit['i_ua']}u",
+        f"vdrain drain 0 {process.SWEEP_VDS_V}",
+        f"xunit drain gate 0 0 sg13_hv_nmos w={unit['w_um']}u l={unit['l_um']}u",
+        f"xmirror gate gate 0 0 sg13_hv_nmos w={unit['w_um']}u l={unit['l_um']}u",
+        ".control", "op",
+        "let gm_id = @n.xunit.nsg13_hv_nmos[gm] / @n.xunit.nsg13_hv_nmos[ids]",
+        "print gm_id", ".endc", ".end", ""])
+    simulated = spice.run(KIT, deck, tmp_path)["gm_id"]
+
+    data = process.load(ROOT / "design/process.toml")
+    table = sizing.Process(data, "sg13_hv_nmos", corner)
+    predicted = table.gm_id(unit["l_um"], unit["i_ua"] * unit["l_um"] / unit["w_um"])
+    assert predicted == pytest.approx(simulated, rel=0.03)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_square_law_gate_voltage_against_operating_point(corner, tmp_path):
+    # V_T + overdrive from the fitted square law against the diode's simulated V_GS at I_u
+    sizes = tomllib.loads((ROOT / "design/dac8.sizes.toml").read_text())
+    unit = sizes["unit"]
+    setting = spice.CORNERS[corner]
+    deck = "\n".join([
+        "* unit gate voltage",
+        spice.header(KIT, setting["process"], setting["temp"]),
+        f"iref 0 gate {unit['i_ua']}u",
+        f"xdiode gate gate 0 0 sg13_hv_nmos w={unit['w_um']}u l={unit['l_um']}u",
+        ".control", "op", "let vgs = v(gate)", "print vgs", ".endc", ".end", ""])
+    simulated = spice.run(KIT, deck, tmp_path)["vgs"]
+
+    table = sizing.Process(process.load(ROOT / "design/process.toml"), "sg13_hv_nmos", corner)
+    predicted = table.vt(unit["l_um"]) + sizes["predicted"][corner]["overdrive_v"]
+    assert predicted == pytest.approx(simulated, abs=0.03)
