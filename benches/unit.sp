@@ -32,5 +32,11 @@ let iout = -i(voutp)
 let i_unit = iout[1]
 let rout_mohm = 0.05 / (iout[2] - iout[0]) / 1e6
 print i_unit rout_mohm
+
+* operating point at VDDA - 0.5 V, for the datasheet
+let v_gate = v(VBIAS)[1]
+let v_source_drain = v(xdut.src)[1]
+let v_tail = v(xdut.tail)[1]
+print v_gate v_source_drain v_tail
 .endc
 .end
