@@ -1,7 +1,9 @@
 import argparse
 import sys
 
-from . import process, sizing
+from pathlib import Path
+
+from . import check, process, sizing
 from .kit import SizingError
 
 BLOCKS = {"dac8": ("design/dac8.target.toml", "design/dac8.sizes.toml")}
@@ -22,11 +24,30 @@ def main(argv=None):
     sized.add_argument("--process", default="design/process.toml")
     sized.add_argument("--output")
 
+    checked = commands.add_parser("check", help="hold every prediction of a block's sizes to its own simulation")
+    checked.add_argument("block", choices=sorted(BLOCKS))
+    checked.add_argument("--target")
+    checked.add_argument("--sizes")
+    checked.add_argument("--process", default="design/process.toml")
+    checked.add_argument("--work", help="run folder and report, default build/check/BLOCK")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "process":
             seconds = process.write(arguments.kit, arguments.output, arguments.work)
             print(f"wrote {arguments.output} in {seconds:.1f} s")
+        elif arguments.command == "check":
+            target, sizes = BLOCKS[arguments.block]
+            folder = Path(arguments.work or f"build/check/{arguments.block}")
+            rows = check.run_all(arguments.target or target, arguments.sizes or sizes, arguments.process, folder)
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "report.md").write_text(check.report(rows))
+            unexplained = [row for row in rows if not row.met and not row.reason]
+            listed = [row for row in rows if not row.met and row.reason]
+            print(f"wrote {folder / 'report.md'}: {len(rows) - len(listed) - len(unexplained)} met, {len(listed)} listed misses, "
+                  f"{len(unexplained)} unexplained misses")
+            if unexplained:
+                return 1
         else:
             target, output = BLOCKS[arguments.block]
             target = arguments.target or target
@@ -36,6 +57,9 @@ def main(argv=None):
             unit = sizes["unit"]
             print(f"unit source W = {unit['w_um']} um, L = {unit['l_um']} um, "
                   f"sigma_I/I = {sizes['predicted'][sizes['spread']['sizing_corner']]['gm_id']:.4%} at {sizes['spread']['sizing_corner']} (gm/ID form)")
+            chosen = sizes["segmentation"]
+            print(f"split: {chosen['target_unary_bits']} unary bits in the target, {chosen['chosen_unary_bits']} from the cost study "
+                  f"({chosen['reason']}); {chosen['lines_row_column']} control lines in rows and columns, {chosen['lines_3d']} in 3-D")
             print(f"wrote {output} in {seconds:.2f} s")
     except SizingError as error:
         print(f"similar-cells: error: {error}", file=sys.stderr)

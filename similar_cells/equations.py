@@ -122,3 +122,37 @@ def width_and_length(area_um2, aspect):
 def impedance_inl(load_ohm, bits, z_lsb_ohm):
     """Single-ended INL in LSB from finite unit impedance: R_L N^2 / (4 Z_LSB), N the number of levels."""
     return load_ohm * (2 ** bits) ** 2 / (4 * z_lsb_ohm)
+
+
+# OUTPUT IMPEDANCE AND BIASES
+
+def output_impedance(gm_switch, gm_cascode, rds_switch, rds_cascode, rds_source):
+    """Equation 14: R_out = gm_SW gm_CAS r_ds,SW r_ds,CAS r_ds,CS."""
+    return gm_switch * gm_cascode * rds_switch * rds_cascode * rds_source
+
+
+def output_impedance_body(gm_switch, gmb_switch, gm_cascode, gmb_cascode, rds_switch, rds_cascode, rds_source):
+    """Equation 14 with each stacked device's body transconductance added to its gm (our adaptation).
+
+    The bodies of the cascode and switch sit at VSS while their sources do not, so gmb adds to gm.
+    """
+    return (gm_switch + gmb_switch) * (gm_cascode + gmb_cascode) * rds_switch * rds_cascode * rds_source
+
+
+def cascode_gate(vt_cascode, output_min_v, overdrive_source, overdrive_cascode, overdrive_switch):
+    """Equation 15: V_gCAS = V_T + (V_omin + 2 dV_CS + 2 dV_CAS - dV_SW) / 3.
+
+    Each device then has the same drain-source voltage above its overdrive, a third of
+    V_omin less the three overdrives. V_T is the cascode's at its own source voltage.
+    """
+    return vt_cascode + (output_min_v + 2 * overdrive_source + 2 * overdrive_cascode - overdrive_switch) / 3
+
+
+def switch_gate(vt_switch, output_min_v, overdrive_source, overdrive_cascode, overdrive_switch):
+    """Equation 16: V_gSW = V_T + (2 V_omin + dV_CS + dV_CAS + dV_SW) / 3, V_T at the switch's source voltage."""
+    return vt_switch + (2 * output_min_v + overdrive_source + overdrive_cascode + overdrive_switch) / 3
+
+
+def saturation_excess(output_min_v, overdrive_source, overdrive_cascode, overdrive_switch):
+    """Drain-source voltage above the overdrive that equations 15 and 16 leave each device."""
+    return (output_min_v - overdrive_source - overdrive_cascode - overdrive_switch) / 3

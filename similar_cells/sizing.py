@@ -4,7 +4,10 @@ import tomllib
 from pathlib import Path
 
 from . import equations as eq
+from . import segmentation
 from .kit import DEVICES, SizingError, check_ranges, kit_root, snap
+from .process import load
+from .stack import Stack
 from .toml_text import dump
 
 CASCODE_LENGTH_UM = 0.45     # kit minimum for sg13_hv_nmos
@@ -23,6 +26,7 @@ TARGET_KEYS = {
     "supply": ["vdda_min_v", "vdda_nom_v", "vdda_max_v", "vddd_min_v", "output_swing_v", "saturation_margin_v"],
     "output": ["load_ohm", "z_lsb_design_mohm"],
     "devices": ["kit", "source", "logic_n", "logic_p"],
+    "cost": ["unit_area_um2", "slice_area_um2", "decoder_3to7_area_um2"],
 }
 
 
@@ -153,7 +157,7 @@ def size_unit(target, tt, sizing, current_a, overdrive_v, sigma_target):
     return w_um, l_um, area, aspect
 
 
-# FIRST GATE VOLTAGES
+# GATE VOLTAGES AND IMPEDANCE
 
 def driver_low_limit(vddd_v, slow):
     """Highest VSWL that the driver's nmos still pulls down to, with its body at VSS, at the slow corner."""
@@ -163,35 +167,95 @@ def driver_low_limit(vddd_v, slow):
     return level
 
 
-def first_biases(target, tt, slow, current_a, w_um):
-    """Gate voltages from an even split of the minimum output voltage over source, cascode and switch.
+def gate_biases(target, sizes, tt, slow, folder):
+    """Equations 15 and 16 at the minimum output voltage, with overdrives from the stack's operating point at tt.
 
-    V_T of the cascode and switch is taken at their own source voltage. VSWL lies an off margin
+    The overdrives and each threshold at its own source voltage depend on the biases, so the two
+    are solved in turn until the gates move by less than a millivolt. VSWL lies an off margin
     below the switch threshold, and no higher than the driver can pull at the lowest VDDD.
-    Equations 15 and 16 replace this.
     """
     supply = target["supply"]
     output_min = supply["vdda_min_v"] - supply["output_swing_v"]
-    source_drain = output_min / 3
-    tail = 2 * output_min / 3
-    cascode_overdrive = math.sqrt(2 * current_a / (tt.kp(CASCODE_LENGTH_UM) * w_um / CASCODE_LENGTH_UM))
-    switch_overdrive = math.sqrt(2 * current_a / (tt.kp(SWITCH_LENGTH_UM) * w_um / SWITCH_LENGTH_UM))
+    unit_length = sizes["unit"]["l_um"]
+    vcas, vswh = output_min / 3 + 1.0, 2 * output_min / 3 + 1.0
+    for _ in range(30):
+        stack = Stack.from_sizes(sizes, "tt", output_min, vcas=round(vcas, 4), vswh=round(vswh, 4), vswl=0.0)
+        point = stack.operating_point(folder)
+        overdrive_source = point["source_vgs"] - tt.vt(unit_length)
+        overdrive_cascode = point["cascode_vgs"] - tt.vt_body(point["cascode_vsb"])
+        overdrive_switch = point["switch_vgs"] - tt.vt_body(point["switch_vsb"])
+        excess = eq.saturation_excess(output_min, overdrive_source, overdrive_cascode, overdrive_switch)
+        source_drain = overdrive_source + excess
+        tail = source_drain + overdrive_cascode + excess
+        new_vcas = eq.cascode_gate(tt.vt_body(source_drain), output_min, overdrive_source, overdrive_cascode, overdrive_switch)
+        new_vswh = eq.switch_gate(tt.vt_body(tail), output_min, overdrive_source, overdrive_cascode, overdrive_switch)
+        settled = abs(new_vcas - vcas) < 1e-3 and abs(new_vswh - vswh) < 1e-3
+        vcas, vswh = new_vcas, new_vswh
+        if settled:
+            break
+    else:
+        raise SizingError("equations 15 and 16 did not settle against the stack's operating point")
+    if excess <= 0:
+        raise SizingError(f"the minimum output voltage {output_min:g} V leaves no saturation margin")
+
+    vswl = min(tail + tt.vt_body(tail) - OFF_MARGIN_V, driver_low_limit(supply["vddd_min_v"], slow))
     return {
         "output_min_v": round(output_min, 4),
+        "overdrive_source_v": round(overdrive_source, 4),
+        "overdrive_cascode_v": round(overdrive_cascode, 4),
+        "overdrive_switch_v": round(overdrive_switch, 4),
+        "saturation_excess_v": round(excess, 4),
         "source_drain_v": round(source_drain, 4),
         "tail_v": round(tail, 4),
-        "vcas_v": round(source_drain + tt.vt_body(source_drain) + cascode_overdrive, 3),
-        "vswh_v": round(tail + tt.vt_body(tail) + switch_overdrive, 3),
-        "vswl_v": round(min(tail + tt.vt_body(tail) - OFF_MARGIN_V, driver_low_limit(supply["vddd_min_v"], slow)), 3),
+        "vcas_v": round(vcas, 3),
+        "vswh_v": round(vswh, 3),
+        "vswl_v": round(vswl, 3),
+    }
+
+
+def impedance(sizes, folder):
+    """Equation 14 in both forms, from the devices' gm and r_ds at the bias point, in MOhm per LSB."""
+    bias = sizes["bias"]
+    point = Stack.from_sizes(sizes, "tt", bias["output_min_v"]).operating_point(folder)
+    rds = {role: 1 / point[f"{role}_gds"] for role in ("source", "cascode", "switch")}
+    published = eq.output_impedance(point["switch_gm"], point["cascode_gm"], rds["switch"], rds["cascode"], rds["source"])
+    body = eq.output_impedance_body(point["switch_gm"], point["switch_gmb"], point["cascode_gm"], point["cascode_gmb"],
+                                    rds["switch"], rds["cascode"], rds["source"])
+    return {"eq14_mohm": round(published / 1e6, 1), "eq14_body_mohm": round(body / 1e6, 1)}
+
+
+# SEGMENTATION
+
+def split(target, unit_sigma):
+    """The cost study of the splits and the one it picks, beside the target's own."""
+    converter, cost = target["converter"], target["cost"]
+    bits = converter["resolution_bits"]
+    quantile = eq.normal_quantile(target["linearity"]["yield"])
+    rows = segmentation.study(bits, unit_sigma, quantile, cost["slice_area_um2"], cost["unit_area_um2"], cost["decoder_3to7_area_um2"])
+    chosen = segmentation.choose(rows, bits, target["linearity"]["inl_lsb"])
+    mine = rows[converter["unary_bits"]]
+    return {
+        "target_unary_bits": converter["unary_bits"],
+        "chosen_unary_bits": chosen["unary_bits"],
+        "reason": (f"the least area among splits with at least {segmentation.LEAST_SEGMENTATION:.0%} unary bits, "
+                   f"the paper's optimum for glitch energy, and a DNL of at most {target['linearity']['inl_lsb']} LSB at the yield"),
+        "cells": mine["cells"],
+        "lines_row_column": mine["lines_row_column"],
+        "lines_3d": mine["lines_3d"],
+        "analog_area_um2": round(mine["analog_area"], 1),
+        "decoder_area_row_column_um2": round(mine["decoder_area_row_column"], 1),
+        "decoder_area_3d_um2": round(mine["decoder_area_3d"], 1),
+        "dnl_lsb": round(mine["dnl_lsb"], 4),
+        "study": {f"unary_{row['unary_bits']}": {key: round(value, 4) if isinstance(value, float) else value
+                                                 for key, value in row.items() if key != "unary_bits"} for row in rows},
     }
 
 
 # COMMAND
 
-def size(target_path, process_path):
+def size(target_path, process_path, folder="build/size"):
     started = time.perf_counter()
     target = load_target(target_path)
-    from .process import load
     data = load(process_path)
     if data["kit"] != target["devices"]["kit"]:
         raise SizingError(f"{process_path} is for kit {data['kit']}, the target names {target['devices']['kit']}")
@@ -217,7 +281,6 @@ def size(target_path, process_path):
 
     w_um, l_um, area, aspect = size_unit(target, tt, sizing, current_a, overdrive, sigma_target)
     predicted = {name: unit_spread(Process(data, device, name), w_um, l_um, current_a) for name in ("tt", "ss", "ff")}
-    biases = first_biases(target, tt, Process(data, device, "ss"), current_a, w_um)
 
     sizes = {
         "target": {"file": str(target_path), "process": str(process_path), "kit": data["kit"]},
@@ -227,21 +290,22 @@ def size(target_path, process_path):
         "switch": {"device": device, "w_um": w_um, "l_um": SWITCH_LENGTH_UM},
         "latch": dict(LATCH),
         "driver": dict(DRIVER),
-        "bias": biases,
+        "bias": {},
         "spread": {"design_target": sigma_target, "published_bound_eq11": round(published, 6), "endpoint_bound_eq11": round(endpoint, 6),
                    "bridge_quantile": round(eq.bridge_quantile(linearity["yield"]), 4), "normal_quantile": round(eq.normal_quantile(linearity["yield"]), 4),
                    "sizing_corner": corner},
         "predicted": {name: {key: round(value, 6) for key, value in figures.items()} for name, figures in predicted.items()},
     }
+    sizes["segmentation"] = split(target, sigma_target)
+    sizes["bias"] = gate_biases(target, sizes, tt, Process(data, device, "ss"), folder)
+    sizes["impedance"] = impedance(sizes, folder) | {"z_lsb_design_mohm": target["output"]["z_lsb_design_mohm"]}
     for name in ("latch", "driver"):
         check_ranges(target["devices"]["logic_n"], sizes[name]["wn_um"], sizes[name]["ln_um"])
         check_ranges(target["devices"]["logic_p"], sizes[name]["wp_um"], sizes[name]["lp_um"])
     return sizes, time.perf_counter() - started
 
 
-HEADER = """# Generated by `similar-cells size dac8` from {target} and {process}. Do not edit.
-# [bias] holds first gate voltages from an even split of the minimum output voltage;
-# equations 15 and 16 replace them in the next step of the method.
+HEADER = """# Generated by `similar-cells size dac8` from {target}, {process} and ngspice runs of the unit's stack. Do not edit.
 
 """
 

@@ -31,3 +31,8 @@ kit = "ihp-sg13g2"
 source = "sg13_hv_nmos"
 logic_n = "sg13_hv_nmos"
 logic_p = "sg13_hv_pmos"
+
+[cost]
+unit_area_um2 = 41
+slice_area_um2 = 165
+decoder_3to7_area_um2 = 500
