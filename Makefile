@@ -37,6 +37,8 @@ netlists: $(HDL21)
 layout:
 	mkdir -p build/gds
 	klayout -zz -r layout/unit_cell.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/unit_cell.gds
+	klayout -zz -r layout/unit_cell.py -rd sizes=design/dac8.sizes.toml -rd n=2 -rd top=cell_2u -rd out=build/gds/cell_2u.gds
+	klayout -zz -r layout/unit_cell.py -rd sizes=design/dac8.sizes.toml -rd n=4 -rd top=cell_4u -rd out=build/gds/cell_4u.gds
 
 # SIGN-OFF
 signoff:

@@ -21,7 +21,7 @@ The plan of the project was reviewed once before any design work. Every fault be
      - high
      - unit_cell ran its cascode and switch at a quarter of a unary cell's current density, so the switch low level and the impedance proved there did not hold in the array.
      - A cell of n units is an exact n-fold copy of the LSB slice, with n sources, n cascode fingers and n switch fingers.
-     - The generator (generators/current_cell.py) draws n separate sources, cascodes and switch fingers, and the layout script takes n. The cells of 2 and 4 units and their rows are not built yet.
+     - cell_2u and cell_4u come from the same generator and layout script as unit_cell, and sign off in signoff/dac8.toml. The project's rows cell4_current, cell4_source_drain and cell4_tail hold the 4-unit cell's current per unit and bias points to unit_cell's at every corner. A copy of cell_4u cut to one switch pair moved the tail by 100 to 150 mV against the 20 mV bound (doc/cells.rst).
    * - R3
      - medium
      - The analog current counted the output currents and IREF twice.
@@ -41,17 +41,17 @@ The plan of the project was reviewed once before any design work. Every fault be
      - medium
      - With the gate held at a fixed voltage, halving L raised σ/I by only √2, so the planted fault was often missed.
      - The unit bench feeds its gate line from a diode of 64 kit devices at W_u and L_u with mm_ok = 0, fed with 64 I_u.
-     - benches/unit.sp and the fault half_unit_length in signoff/dac8.toml. doc/unit_cell.rst gives both margins on the same 60 seeds.
+     - benches/unit.sp and the fault half_unit_length in signoff/dac8.toml. doc/unit_cell.rst gives both margins of the unit bench on the same 60 seeds, and ``similar-cells check dac8`` prints both margins of one unit device (doc/sizing.rst). The sized design misses 0.85 % at ff on the extracted cell, a listed miss explained in doc/unit_cell.rst.
    * - R7
      - medium
      - Equation 11 bounds the error at full scale against a line through zero, which is conservative for the endpoint-fit INL of the specification.
      - The tool keeps equation 11 as published and adds the endpoint-fit form with the Brownian-bridge quantile a as a named adaptation.
-     - tests/test_yield.py checks each form against 10,000 behavioural arrays, judged by the INL definition that it models.
+     - tests/test_yield.py and ``similar-cells check dac8`` check each form against 10,000 behavioural arrays, judged by the INL definition that it models.
    * - R8
      - medium
      - The specification's 5 MΩ unit impedance allows 0.81 LSB of single-ended INL with 250 Ω loads.
      - The sizes file carries a design target of 16 MΩ per LSB at VDDA − 0.5 V.
-     - The project's row unit_rout_design in signoff/dac8.toml, on the extracted unit_cell. The unary-slice row comes with the cell of 4 units.
+     - The sizes file carries the equation 14 prediction beside the design target. The project's rows unit_rout_design on unit_cell and cell4_z_lsb on cell_4u hold 16 MΩ per LSB on the extracted cells.
    * - R9
      - low
      - `make netlists` wrote the committed netlists, so the comparison of committed and rebuilt netlists compared a file with itself.

@@ -39,7 +39,7 @@ PARAMS = [
     ("bias", "vswl_v", "vswl", ""),
 ]
 
-CELLS = [1]  # cell_2u and cell_4u are not built yet
+CELLS = [1, 2, 4]  # unit_cell, cell_2u and cell_4u
 
 
 class BadInput(Exception):

@@ -271,9 +271,14 @@ def ring(canvas, inner, width=0.30, pitch=0.5, psd=0.1, cell=None):
     return (X1, Y1, X2, Y2)
 
 
-# PORTS
+# PORTS AND NET NAMES
+def label(canvas, name, box, text_layer="Metal1.text"):
+    """A net name of the top cell at the centre of box, with no pin shape."""
+    x, y = centre(box)
+    canvas.top.shapes(canvas.layer[text_layer]).insert(db.Text(name, db.Trans(dbu(x), dbu(y))))
+
+
 def pin(canvas, name, box, text_layer="Metal1.text", pin_layer="Metal1.pin"):
     """A port of the top cell, a pin shape over box and a label at its centre."""
     canvas.rect(pin_layer, box)
-    x, y = centre(box)
-    canvas.top.shapes(canvas.layer[text_layer]).insert(db.Text(name, db.Trans(dbu(x), dbu(y))))
+    label(canvas, name, box, text_layer)

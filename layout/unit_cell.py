@@ -29,17 +29,20 @@ def load_sizes(path):
 
 # SOURCE PIECE
 def source_piece(canvas, sizes):
-    """A unit source at the origin with its cascode finger above, the current flowing upwards."""
+    """A unit source at the origin with its cascode finger above, the current flowing upwards.
+
+    The array's source_tile holds four of these side by side, at the pitch of current_cell.
+    """
     unit_width, unit_length = sizes["unit"]["w_um"], sizes["unit"]["l_um"]
     cascode_width, cascode_length = sizes["cascode"]["w_um"], sizes["cascode"]["l_um"]
-    cell = canvas.cell("cc_source")
+    cell = canvas.cell("source_piece")
     source = draw.device(canvas, NMOS, unit_width, unit_length, 0, 0, rot=90, cell=cell)
     cascode = draw.device(canvas, NMOS, cascode_width, cascode_length, 0, source.active[3] + GAP_STACK, rot=90,
                           cell=cell)
 
     # node src
-    canvas.rect("Metal1", (0, source.strips[1][1], min(unit_width, cascode_width), cascode.strips[0][3]), cell)
-    info = {"msrc": source, "top": cascode.active[3], "right": 0}
+    src = canvas.rect("Metal1", (0, source.strips[1][1], min(unit_width, cascode_width), cascode.strips[0][3]), cell)
+    info = {"msrc": source, "src": src, "top": cascode.active[3], "right": 0}
 
     # VBIAS and VCAS gates to Metal2
     for key, transistor in (("vbias", source), ("vcas", cascode)):
@@ -57,11 +60,11 @@ def source_piece(canvas, sizes):
     return cell, info
 
 
-# SWITCH PIECE
-def switch_piece(canvas, sizes):
+# SWITCH PAIR
+def switch_pair(canvas, sizes):
     """The switch finger pair, mswn at the origin and mswp above, sharing the tail."""
     switch_width, switch_length = sizes["switch"]["w_um"], sizes["switch"]["l_um"]
-    cell = canvas.cell("cc_switch")
+    cell = canvas.cell("switch_pair")
     mswn = draw.device(canvas, NMOS, switch_width, switch_length, 0, 0, rot=90, cell=cell)
     mswp = draw.device(canvas, NMOS, switch_width, switch_length, 0, mswn.active[3] + GAP_STACK, rot=90, cell=cell)
 
@@ -79,7 +82,7 @@ def switch_piece(canvas, sizes):
     return cell, info
 
 
-# LATCH AND DRIVER PIECE
+# LATCH AND DRIVER
 # PMOS (name, left net, right net, gate net), NMOS, sizes table
 COLUMNS = [
     (("mckp", "VDDD", "clkb", "CLK"), ("mckn", "VSS", "clkb", "CLK"), "latch"),
@@ -93,12 +96,12 @@ COLUMNS = [
 ]
 
 
-def latch_piece(canvas, sizes):
+def latch_driver(canvas, sizes):
     """The latch and the driver, an NMOS row on VSS and a PMOS row under VDDD with Metal2 tracks between.
 
     The origin is at the first column's left active edge and the VSS rail's bottom.
     """
-    cell = canvas.cell("cc_latch_srd")
+    cell = canvas.cell("latch_driver")
 
     def rect(layer, box):
         return canvas.rect(layer, box, cell)
@@ -255,6 +258,59 @@ def latch_piece(canvas, sizes):
     return cell, info
 
 
+# SWITCH SLICE
+def switch_slice(canvas, sizes, n, pitch):
+    """n switch pairs at the slice pitch, with the latch and driver above them and gp and gn wired down.
+
+    The origin is at the first pair's lower left active corner. Placed at x = 0 over a row of source pieces at
+    the same pitch, each pair's tail via sits over its source's, and the latch starts 0.3 um left of their ring.
+    """
+    cell = canvas.cell(f"switch_slice_{n}u")
+    slice_x = [k * pitch for k in range(n)]
+
+    def rect(layer, box):
+        return canvas.rect(layer, box, cell)
+
+    # switch pairs
+    pair_cell, pair = switch_pair(canvas, sizes)
+    for x in slice_x:
+        canvas.place(pair_cell, x, 0, into=cell)
+    mswn, mswp = pair["mswn"], pair["mswp"]
+    tails = [(x + pair["tail"][0], pair["tail"][1]) for x in slice_x]
+
+    # IOUTN, tail and IOUTP bridges
+    for a, b in zip(slice_x, slice_x[1:]):
+        for box in (mswn.strips[0], pair["fill"], mswp.strips[1]):
+            rect("Metal1", (a + box[2] - 0.1, box[1], b + box[0] + 0.1, box[3]))
+
+    # latch and driver
+    latch_cell, latch = latch_driver(canvas, sizes)
+    latch_x = -GAP_RING - RING_WIDTH - 0.3 - latch["left"]
+    while any(abs(latch_x + latch[key][0] - t) < 0.65 for key in ("gp", "gn") for t, _ in tails):
+        latch_x += 0.1  # gp and gn come down clear of the tails
+    latch_y = pair["top"] + ROW_GAP
+    canvas.place(latch_cell, latch_x, latch_y, into=cell)
+
+    # gp and gn down to the switch gates
+    for key, transistor in (("gp", mswp), ("gn", mswn)):
+        x, via_y = latch_x + latch[key][0], latch_y + latch[key][1]
+        gate_y = transistor.gate_y
+        rect("Metal2", (x - METAL2_WIDTH / 2, gate_y, x + METAL2_WIDTH / 2, via_y))
+        pad = pair[key]
+        rect("Metal1", (slice_x[0] + pad[0], gate_y - 0.105, max(x + 0.145, slice_x[-1] + pad[2]), gate_y + 0.105))
+        draw.via(canvas, x, gate_y, "Metal1", "Metal2", pads={"Metal1": (0.29, 0.21)}, cell=cell)
+
+    def moved(box):
+        return draw.shift(box, latch_x, latch_y)
+
+    info = {"tails": tails, "top": latch_y + latch["top"], "ioutp": mswp.strips[1], "ioutn": mswn.strips[0],
+            "left": latch_x + latch["left"], "right": latch_x + latch["right"],
+            "vss": moved(latch["vss"]), "vdd": moved(latch["vdd"]), "d": moved(latch["d"]), "clk": moved(latch["clk"]),
+            "vswh": moved(latch["vswh"]), "vswl": moved(latch["vswl"]),
+            "vswh_y": latch_y + latch["vswh_y"], "vswl_y": latch_y + latch["vswl_y"]}
+    return cell, info
+
+
 # CELL OF N UNITS
 def current_cell(sizes, n=1, top="unit_cell"):
     canvas = draw.Canvas(top)
@@ -276,6 +332,11 @@ def current_cell(sizes, n=1, top="unit_cell"):
         strip = shift(source["msrc"].strips[0], x, 0)
         rect("Metal1", (strip[0], inner[1] - RING_WIDTH / 2, strip[2], strip[3]))
 
+    # The n source drains are alike, so the extraction can't tell them apart. Their labels give them the
+    # schematic's names, which the benches probe.
+    for k, x in enumerate(slice_x):
+        draw.label(canvas, "src" if n == 1 else f"src{k}", shift(source["src"], x, 0))
+
     # VBIAS and VCAS lines
     for key, name in (("vbias", "VBIAS"), ("vcas", "VCAS")):
         y = source[key][1]
@@ -285,63 +346,39 @@ def current_cell(sizes, n=1, top="unit_cell"):
         rect("Metal2", (x - 0.145, y - METAL2_WIDTH / 2, slice_x[-1] + source[key][0] + 0.145, y + METAL2_WIDTH / 2))
         draw.pin(canvas, name, label)
 
-    # switch pairs
-    switch_cell, switch = switch_piece(canvas, sizes)
+    # switch slice
+    slice_cell, switch = switch_slice(canvas, sizes, n, pitch)
     switch_y = guard[3] + ROW_GAP
-    for x in slice_x:
-        canvas.place(switch_cell, x, switch_y)
-        tail_x = x + source["tail"][0]
-        rect("Metal2", (tail_x - METAL2_WIDTH / 2, source["tail"][1], tail_x + METAL2_WIDTH / 2,
-                        switch_y + switch["tail"][1]))
-    mswn, mswp = switch["mswn"], switch["mswp"]
+    canvas.place(slice_cell, 0, switch_y)
 
-    # IOUTN, tail and IOUTP bridges
-    for a, b in zip(slice_x, slice_x[1:]):
-        for box in (mswn.strips[0], switch["fill"], mswp.strips[1]):
-            rect("Metal1", (a + box[2] - 0.1, switch_y + box[1], b + box[0] + 0.1, switch_y + box[3]))
-
-    # latch and driver
-    latch_cell, latch = latch_piece(canvas, sizes)
-    tails = [x + source["tail"][0] for x in slice_x]
-    latch_x = -GAP_RING - RING_WIDTH - 0.3 - latch["left"]
-    while any(abs(latch_x + latch[key][0] - t) < 0.65 for key in ("gp", "gn") for t in tails):
-        latch_x += 0.1  # gp and gn come down clear of the tails
-    latch_y = switch_y + switch["top"] + ROW_GAP
-    canvas.place(latch_cell, latch_x, latch_y)
-
-    # gp and gn down to the switch gates
-    for key, transistor in (("gp", mswp), ("gn", mswn)):
-        x, via_y = latch_x + latch[key][0], latch_y + latch[key][1]
-        gate_y = switch_y + transistor.gate_y
-        rect("Metal2", (x - METAL2_WIDTH / 2, gate_y, x + METAL2_WIDTH / 2, via_y))
-        pad = switch[key]
-        rect("Metal1", (slice_x[0] + pad[0], gate_y - 0.105, max(x + 0.145, slice_x[-1] + pad[2]), gate_y + 0.105))
-        draw.via(canvas, x, gate_y, "Metal1", "Metal2", pads={"Metal1": (0.29, 0.21)})
+    # tails up to the switch pairs
+    for x, y in switch["tails"]:
+        rect("Metal2", (x - METAL2_WIDTH / 2, source["tail"][1], x + METAL2_WIDTH / 2, switch_y + y))
 
     # rails across the cell
-    x_min = min(guard[0] - 0.9, latch_x + latch["left"])
-    x_max = max(guard[2] + 0.3, latch_x + latch["right"])
-    vss = shift(latch["vss"], latch_x, latch_y)
-    vdd = shift(latch["vdd"], latch_x, latch_y)
+    x_min = min(guard[0] - 0.9, switch["left"])
+    x_max = max(guard[2] + 0.3, switch["right"])
+    vss = shift(switch["vss"], 0, switch_y)
+    vdd = shift(switch["vdd"], 0, switch_y)
     rect("Metal1", (x_min, vss[1], x_max, vss[3]))
     rect("Metal1", (x_min, vdd[1], x_max, vdd[3]))
-    for y in (latch["vswh_y"], latch["vswl_y"]):
-        rect("Metal3", (x_min, latch_y + y - METAL3_WIDTH / 2, x_max, latch_y + y + METAL3_WIDTH / 2))
+    for y in (switch["vswh_y"], switch["vswl_y"]):
+        rect("Metal3", (x_min, switch_y + y - METAL3_WIDTH / 2, x_max, switch_y + y + METAL3_WIDTH / 2))
 
     # guard ring to the VSS rail
     rect("Metal1", (guard[0], guard[3] - 0.1, guard[0] + RING_WIDTH, vss[1] + 0.1))
 
     # The devices draw their own ThickGateOx, but the gate extensions and taps need it too, so one region
     # covers the whole cell.
-    rect("ThickGateOx", draw.grow((x_min, guard[1], x_max, latch_y + latch["top"]), 0.3))
+    rect("ThickGateOx", draw.grow((x_min, guard[1], x_max, switch_y + switch["top"]), 0.3))
 
     # ports
-    draw.pin(canvas, "IOUTP", shift(mswp.strips[1], slice_x[0], switch_y))
-    draw.pin(canvas, "IOUTN", shift(mswn.strips[0], slice_x[0], switch_y))
-    draw.pin(canvas, "D", shift(latch["d"], latch_x, latch_y))
-    draw.pin(canvas, "CLK", shift(latch["clk"], latch_x, latch_y))
-    draw.pin(canvas, "VSWH", shift(latch["vswh"], latch_x, latch_y))
-    draw.pin(canvas, "VSWL", shift(latch["vswl"], latch_x, latch_y))
+    draw.pin(canvas, "IOUTP", shift(switch["ioutp"], 0, switch_y))
+    draw.pin(canvas, "IOUTN", shift(switch["ioutn"], 0, switch_y))
+    draw.pin(canvas, "D", shift(switch["d"], 0, switch_y))
+    draw.pin(canvas, "CLK", shift(switch["clk"], 0, switch_y))
+    draw.pin(canvas, "VSWH", shift(switch["vswh"], 0, switch_y))
+    draw.pin(canvas, "VSWL", shift(switch["vswl"], 0, switch_y))
     draw.pin(canvas, "VDDD", (x_min + 0.1, vdd[1], x_min + 1.1, vdd[3]))
     draw.pin(canvas, "VSS", (x_min + 0.1, vss[1], x_min + 1.1, vss[3]))
 

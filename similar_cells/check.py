@@ -215,6 +215,17 @@ def gate_rows(sizes, folder):
 
 # REPORT
 
+SIZES_KEYS = {
+    "target": ["kit"],
+    "unit": ["device", "w_um", "l_um", "i_ua"],
+    "cascode": ["w_um", "l_um"],
+    "switch": ["w_um", "l_um"],
+    "bias": ["output_min_v", "source_drain_v", "vcas_v", "vswh_v", "vswl_v"],
+    "spread": ["published_bound_eq11", "endpoint_bound_eq11"],
+    "predicted": ["tt", "ss", "ff"],
+    "impedance": ["eq14_mohm", "eq14_body_mohm"],
+}
+
 def run_all(target_path, sizes_path, process_path, folder):
     target = load_target(target_path)
     path = Path(sizes_path)
@@ -224,6 +235,10 @@ def run_all(target_path, sizes_path, process_path, folder):
         sizes = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path} is not valid TOML: {error}") from None
+    for table, keys in SIZES_KEYS.items():
+        for key in keys:
+            if not isinstance(sizes.get(table), dict) or key not in sizes[table]:
+                raise SizingError(f"{path} has no {table}.{key}; run similar-cells size")
     data = load(process_path)
 
     rows = []

@@ -232,7 +232,10 @@ def split(target, unit_sigma):
     bits = converter["resolution_bits"]
     quantile = eq.normal_quantile(target["linearity"]["yield"])
     rows = segmentation.study(bits, unit_sigma, quantile, cost["slice_area_um2"], cost["unit_area_um2"], cost["decoder_3to7_area_um2"])
-    chosen = segmentation.choose(rows, bits, target["linearity"]["inl_lsb"])
+    try:
+        chosen = segmentation.choose(rows, bits, target["linearity"]["inl_lsb"])
+    except ValueError as error:
+        raise SizingError(str(error)) from None
     mine = rows[converter["unary_bits"]]
     return {
         "target_unary_bits": converter["unary_bits"],

@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from similar_cells import spice
+from similar_cells import equations as eq
+from similar_cells import process, sizing, spice
+from similar_cells.stack import Stack
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
@@ -39,3 +41,32 @@ def test_first_biases_set_the_planned_node_voltages(tmp_path):
     assert found["source_drain"] == pytest.approx(bias["source_drain_v"], abs=0.05)
     assert found["tail"] == pytest.approx(bias["tail_v"], abs=0.05)
     assert found["i_unit"] == pytest.approx(unit["i_ua"] * 1e-6, rel=0.01)
+
+
+# GATE VOLTAGES OF THE SIZES FILE
+
+def test_gates_follow_eq15_eq16_from_the_recorded_overdrives():
+    # The sizes round node voltages to 0.1 mV and gates to 1 mV, and the sizing loop stops on a 1 mV change
+    sizes = tomllib.loads((ROOT / "design/dac8.sizes.toml").read_text())
+    bias = sizes["bias"]
+    overdrives = bias["overdrive_source_v"], bias["overdrive_cascode_v"], bias["overdrive_switch_v"]
+    excess = eq.saturation_excess(bias["output_min_v"], *overdrives)
+    source_drain = bias["overdrive_source_v"] + excess
+    tail = source_drain + bias["overdrive_cascode_v"] + excess
+    assert bias["saturation_excess_v"] == pytest.approx(excess, abs=2e-4)
+    assert bias["source_drain_v"] == pytest.approx(source_drain, abs=2e-4)
+    assert bias["tail_v"] == pytest.approx(tail, abs=2e-4)
+
+    tt = sizing.Process(process.load(ROOT / "design/process.toml"), sizes["unit"]["device"], "tt")
+    assert bias["vcas_v"] == pytest.approx(eq.cascode_gate(tt.vt_body(source_drain), bias["output_min_v"], *overdrives), abs=2e-3)
+    assert bias["vswh_v"] == pytest.approx(eq.switch_gate(tt.vt_body(tail), bias["output_min_v"], *overdrives), abs=2e-3)
+
+
+# OUTPUT IMPEDANCE AGAINST A DC SWEEP
+
+def test_eq14_body_form_against_dc_sweep(tmp_path):
+    # A second simulation of the reported figure: the stack at tt, output at the minimum output voltage
+    sizes = tomllib.loads((ROOT / "design/dac8.sizes.toml").read_text())
+    stack = Stack.from_sizes(sizes, "tt", sizes["bias"]["output_min_v"])
+    simulated = stack.impedance(tmp_path) / 1e6
+    assert sizes["impedance"]["eq14_body_mohm"] == pytest.approx(simulated, rel=0.20)

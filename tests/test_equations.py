@@ -141,3 +141,98 @@ def test_impedance_inl_at_specification():
 def test_impedance_inl_at_design_target():
     # 16.384e6 / (4 * 16 MOhm) = 0.256 LSB
     assert eq.impedance_inl(250, 8, 16e6) == pytest.approx(0.256, rel=1e-9)
+
+
+# OUTPUT IMPEDANCE AND BIASES
+
+# Made-up small-signal values, each distinct so that a swapped argument changes the result
+GM_SWITCH, GMB_SWITCH = 100e-6, 20e-6     # S
+GM_CASCODE, GMB_CASCODE = 80e-6, 10e-6    # S
+GDS_SWITCH, GDS_CASCODE, GDS_SOURCE = 1e-6, 0.5e-6, 0.2e-6   # S, so r_ds of 1, 2 and 5 MOhm
+
+
+def test_output_impedance_eq14_published():
+    # 100 uS * 80 uS * 1 MOhm * 2 MOhm * 5 MOhm = 8e-9 * 1e19 = 8e10 Ohm
+    impedance = eq.output_impedance(GM_SWITCH, GM_CASCODE, 1 / GDS_SWITCH, 1 / GDS_CASCODE, 1 / GDS_SOURCE)
+    assert impedance == pytest.approx(8e10, rel=1e-12)
+
+
+def test_output_impedance_eq14_body():
+    # (100 + 20) uS * (80 + 10) uS * 1e19 Ohm3 = 1.08e-8 * 1e19 = 1.08e11 Ohm
+    # gmb of the switch swapped with gm of the cascode would give (100 + 80) * (20 + 10) uS2, 5.4e10 Ohm
+    impedance = eq.output_impedance_body(GM_SWITCH, GMB_SWITCH, GM_CASCODE, GMB_CASCODE,
+                                         1 / GDS_SWITCH, 1 / GDS_CASCODE, 1 / GDS_SOURCE)
+    assert impedance == pytest.approx(1.08e11, rel=1e-12)
+
+
+def test_output_impedance_eq14_body_without_gmb_is_published():
+    published = eq.output_impedance(GM_SWITCH, GM_CASCODE, 1e6, 2e6, 5e6)
+    assert eq.output_impedance_body(GM_SWITCH, 0.0, GM_CASCODE, 0.0, 1e6, 2e6, 5e6) == pytest.approx(published, rel=1e-12)
+
+
+# Minimum output voltage, three distinct overdrives and a threshold for each stacked device
+OUTPUT_MIN = 2.5                                          # V
+OVERDRIVE_SOURCE, OVERDRIVE_CASCODE, OVERDRIVE_SWITCH = 0.6, 0.15, 0.25   # V
+VT_CASCODE, VT_SWITCH = 0.7, 0.8                          # V, at each device's own source voltage
+
+
+def test_saturation_excess():
+    # (2.5 - 0.6 - 0.15 - 0.25) / 3 = 1.5 / 3 = 0.5 V
+    excess = eq.saturation_excess(OUTPUT_MIN, OVERDRIVE_SOURCE, OVERDRIVE_CASCODE, OVERDRIVE_SWITCH)
+    assert excess == pytest.approx(0.5, abs=1e-12)
+
+
+def test_cascode_gate_eq15():
+    # 0.7 + (2.5 + 2 * 0.6 + 2 * 0.15 - 0.25) / 3 = 0.7 + 3.75 / 3 = 1.95 V
+    # Cascode and switch overdrives swapped would give 0.7 + 4.05 / 3 = 2.05 V, a factor 1 on dV_CS
+    # 0.7 + 3.15 / 3 = 1.75 V, and the division left out 4.45 V
+    vcas = eq.cascode_gate(VT_CASCODE, OUTPUT_MIN, OVERDRIVE_SOURCE, OVERDRIVE_CASCODE, OVERDRIVE_SWITCH)
+    assert vcas == pytest.approx(1.95, abs=1e-12)
+
+
+def test_switch_gate_eq16():
+    # 0.8 + (2 * 2.5 + 0.6 + 0.15 + 0.25) / 3 = 0.8 + 6.0 / 3 = 2.8 V
+    # A factor 1 on V_omin would give 0.8 + 3.5 / 3 = 1.967 V, and the division left out 6.8 V
+    vswh = eq.switch_gate(VT_SWITCH, OUTPUT_MIN, OVERDRIVE_SOURCE, OVERDRIVE_CASCODE, OVERDRIVE_SWITCH)
+    assert vswh == pytest.approx(2.8, abs=1e-12)
+
+
+def test_gates_eq15_eq16_use_their_own_threshold():
+    # Each threshold adds one for one to its own gate and leaves the other gate alone
+    low = eq.cascode_gate(VT_CASCODE, OUTPUT_MIN, OVERDRIVE_SOURCE, OVERDRIVE_CASCODE, OVERDRIVE_SWITCH)
+    high = eq.cascode_gate(VT_CASCODE + 0.1, OUTPUT_MIN, OVERDRIVE_SOURCE, OVERDRIVE_CASCODE, OVERDRIVE_SWITCH)
+    assert high - low == pytest.approx(0.1, abs=1e-12)
+    low = eq.switch_gate(VT_SWITCH, OUTPUT_MIN, OVERDRIVE_SOURCE, OVERDRIVE_CASCODE, OVERDRIVE_SWITCH)
+    high = eq.switch_gate(VT_SWITCH + 0.1, OUTPUT_MIN, OVERDRIVE_SOURCE, OVERDRIVE_CASCODE, OVERDRIVE_SWITCH)
+    assert high - low == pytest.approx(0.1, abs=1e-12)
+
+
+def test_node_voltages_of_eq15_eq16_worked():
+    # Source drain = 0.6 + 0.5 = 1.1 V, tail = 1.1 + 0.15 + 0.5 = 1.75 V, output = 1.75 + 0.25 + 0.5 = 2.5 V
+    # The cascode gate is its source + dV_CAS + V_T = 1.1 + 0.15 + 0.7 = 1.95 V
+    # and the switch gate its source + dV_SW + V_T = 1.75 + 0.25 + 0.8 = 2.8 V
+    excess = eq.saturation_excess(OUTPUT_MIN, OVERDRIVE_SOURCE, OVERDRIVE_CASCODE, OVERDRIVE_SWITCH)
+    source_drain = OVERDRIVE_SOURCE + excess
+    tail = source_drain + OVERDRIVE_CASCODE + excess
+    assert tail + OVERDRIVE_SWITCH + excess == pytest.approx(OUTPUT_MIN, abs=1e-12)
+    assert eq.cascode_gate(VT_CASCODE, OUTPUT_MIN, OVERDRIVE_SOURCE, OVERDRIVE_CASCODE, OVERDRIVE_SWITCH) == \
+        pytest.approx(source_drain + OVERDRIVE_CASCODE + VT_CASCODE, abs=1e-12)
+    assert eq.switch_gate(VT_SWITCH, OUTPUT_MIN, OVERDRIVE_SOURCE, OVERDRIVE_CASCODE, OVERDRIVE_SWITCH) == \
+        pytest.approx(tail + OVERDRIVE_SWITCH + VT_SWITCH, abs=1e-12)
+
+
+@pytest.mark.parametrize("output_min, source, cascode, switch, vt_cascode, vt_switch", [
+    (2.5, 0.6, 0.15, 0.25, 0.7, 0.8),
+    (2.5, 0.5801, 0.1537, 0.1539, 0.83, 0.88),
+    (3.1, 0.45, 0.3, 0.1, 0.6, 0.9),
+])
+def test_gates_eq15_eq16_leave_every_device_the_same_excess(output_min, source, cascode, switch, vt_cascode, vt_switch):
+    # Each node follows from the gates: a stacked device's source sits at its gate less V_T and its overdrive
+    vcas = eq.cascode_gate(vt_cascode, output_min, source, cascode, switch)
+    vswh = eq.switch_gate(vt_switch, output_min, source, cascode, switch)
+    source_drain = vcas - vt_cascode - cascode
+    tail = vswh - vt_switch - switch
+    excess = eq.saturation_excess(output_min, source, cascode, switch)
+    assert source_drain - source == pytest.approx(excess, abs=1e-12)
+    assert tail - source_drain - cascode == pytest.approx(excess, abs=1e-12)
+    assert output_min - tail - switch == pytest.approx(excess, abs=1e-12)

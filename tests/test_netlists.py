@@ -31,13 +31,22 @@ def test_absent_case_is_absent():
     assert not (ROOT / "tests/cases/absent_sizes.toml").exists()
 
 
+def written(done):
+    """Files that the generator reports, from its 'netlists: wrote FOLDER/NAME.spice' lines."""
+    return sorted(Path(line.split("wrote ", 1)[1]).name for line in done.stdout.splitlines() if line.startswith("netlists: wrote "))
+
+
 def test_two_runs_give_the_same_bytes(tmp_path):
     first, second = tmp_path / "first", tmp_path / "second"
+    runs = {}
     for out in (first, second):
-        done = generate(ROOT / "design/dac8.sizes.toml", out)
-        assert done.returncode == 0, done.stderr
+        runs[out] = generate(ROOT / "design/dac8.sizes.toml", out)
+        assert runs[out].returncode == 0, runs[out].stderr
     names = sorted(path.name for path in first.iterdir())
-    assert names == ["sizes.spice", "unit_cell.spice"]
+    assert names == written(runs[first])
+
+    # cell_2u and cell_4u join unit_cell once the generator builds them
+    assert names == ["cell_2u.spice", "cell_4u.spice", "sizes.spice", "unit_cell.spice"]
     assert names == sorted(path.name for path in second.iterdir())
     for name in names:
         assert (first / name).read_bytes() == (second / name).read_bytes()
