@@ -4,10 +4,10 @@ HDL21 = .venv-hdl21/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: dac8 sizes design netlists layout signoff test clean
+.PHONY: dac8 sizes design check netlists layout signoff test clean
 
 # MAIN JOB
-dac8: sizes netlists layout signoff
+dac8: sizes check netlists layout signoff
 
 # VENVS
 .venv/bin/similar-cells: pyproject.toml
@@ -25,6 +25,9 @@ $(HDL21): generators/requirements.txt
 sizes: $(TOOL)
 	$(TOOL) process --output build/design/process.toml --work build/process
 	$(TOOL) size dac8 --process design/process.toml --output build/design/dac8.sizes.toml
+
+check: $(TOOL)
+	$(TOOL) check dac8
 
 design: $(TOOL)
 	$(TOOL) process --output design/process.toml --work build/process
