@@ -3,7 +3,7 @@ unit_cell datasheet
 
 unit_cell is one LSB slice of the 8-bit converter. It holds one unit source with its cascode, a differential switch pair, a clocked latch with complementary outputs and a reduced-swing driver. Every cell of the converter is an n-fold copy of this slice, so the sizes and operating point proved here carry into the array.
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit d6c06f5, which ran ``signoff run signoff/dac8.toml`` on the extracted layout. We call it the record run. Process data and sizes come from ``similar-cells process`` and ``similar-cells size dac8`` in the same run.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit c67afdf, which ran ``signoff run signoff/dac8.toml`` on the extracted layout. We call it the record run. Process data and sizes come from ``similar-cells process`` and ``similar-cells size dac8`` in the same run.
 
 Circuit
 -------
@@ -68,7 +68,7 @@ All devices are sg13_hv_nmos and sg13_hv_pmos. The tool sizes the unit source at
      - 1.0 / 2.0
      - 0.45 / 0.4
 
-The first gate voltages split the minimum output voltage evenly over the three stacked devices, with each threshold taken at its own source voltage. They are VCAS = 1.722 V and VSWH = 2.678 V. VSWL = 1.779 V is the highest low level that the driver's nmos still reaches at 3.0 V and the ss corner. Equations 15 and 16 replace these values in the next step of the method.
+Equations 15 and 16 set VCAS = 2.053 V and VSWH = 2.840 V at the minimum output voltage of 2.5 V, and VSWL = 1.779 V is the highest low level that the driver's nmos still reaches at 3.0 V and the ss corner. doc/sizing.rst gives the method and its check.
 
 The layout is 15.63 µm by 25.29 µm (395.2 µm²), with 23.7 fF of extracted wiring capacitance. The source and cascode sit in a substrate ring at the bottom, the switch pair above them and the latch and driver at the top.
 
@@ -86,22 +86,22 @@ These values are from the unit bench on the extracted cell, with the output at V
      - source drain (V)
      - tail (V)
    * - tt, 3.3 V, 27 °C
-     - 7.807
+     - 7.836
      - 1.214
-     - 0.836
-     - 1.678
+     - 1.118
+     - 1.817
    * - ss, 3.0 V, 85 °C
-     - 7.790
+     - 7.826
      - 1.293
-     - 0.778
-     - 1.607
+     - 1.057
+     - 1.745
    * - ff, 3.6 V, −40 °C
-     - 7.819
+     - 7.847
      - 1.142
-     - 0.900
-     - 1.756
+     - 1.185
+     - 1.896
 
-At ss the source has the least room. Its drain sits at 0.78 V against a square-law overdrive of about 0.70 V (VBIAS less the fitted V_T of 0.595 V), which leaves about 80 mV.
+At ss the source has the least room. Its drain sits at 1.06 V against an overdrive of about 0.70 V (VBIAS less the fitted V_T of 0.595 V), which leaves about 0.36 V.
 
 Sign-off
 --------
@@ -117,53 +117,53 @@ Sign-off
    * - unit_sigma, σ/I over 60 seeds
      - ≤ 1.0 %
      - 0.736 %
-     - 0.630 %
-     - 0.871 %
+     - 0.632 %
+     - 0.870 %
    * - unit_rout (MΩ)
      - ≥ 5
-     - 11,591
-     - 7,244
-     - 11,746
+     - 16,112
+     - 14,386
+     - 15,723
    * - unit_rout_design (MΩ, R8)
      - ≥ 16
-     - 11,591
-     - 7,244
-     - 11,746
+     - 16,112
+     - 14,386
+     - 15,723
    * - switch_steering, I_u on the wrong output (%)
      - ≤ 1
-     - 1.1e-5
-     - 0.0075
-     - 1.1e-4
+     - 9.3e-6
+     - 0.016
+     - 2.8e-5
    * - switch_hold, I_u on the wrong output while CLK is high (%)
      - ≤ 1
-     - 7.4e-7
+     - 7.3e-7
      - 1.1e-5
      - 5.3e-7
    * - switch_gate_high against VSWH (mV)
      - ≤ 50
-     - 0.0003
-     - 0.0031
+     - 0.0002
+     - 0.0058
      - 0.0001
    * - switch_gate_low against VSWL (mV)
      - ≤ 50
      - 0.0003
-     - 0.156
+     - 0.319
      - 0.0001
 
 The impedance is a DC figure. The switch stacks a third device on the cascode, so it reads in GΩ. The gate rows show that the driver settles to its rails. The rails themselves are ideal bench sources here.
 
-DRC, LVS (20 devices and 10 ports), extraction, the lock and the three rebuilt comparisons pass.
+DRC, LVS (20 devices and 10 ports), extraction, the lock and the five rebuilt comparisons pass.
 
 Spread margins (R6)
 -------------------
 
 The fault half_unit_length halves L_u in the sizes file and rebuilds the netlists and layout. In the record run it raised σ/I to between 1.33 % and 1.81 % on the same seeds, with 1.81 % at ff. This meets the margin of at least 1.2 % at ff for the halved design.
 
-The sized design misses its margin of at most 0.85 % at ff, where the 60 seeds give 0.871 %. It meets it at tt (0.736 %) and ss (0.630 %). This is a listed miss. We did not resize for it, for these reasons.
+The sized design misses its margin of at most 0.85 % at ff, where the 60 seeds give 0.870 %. It meets it at tt (0.736 %) and ss (0.632 %). This is a listed miss. We did not resize for it, for these reasons.
 
 - The tool predicts 0.799 % at ff, which is the design target.
 - The 60-sample estimate of σ has a relative spread of about 9 %, so a design at exactly 0.80 % reads above 0.85 % on roughly a quarter of fixed draws.
-- On the schematic, the same seeds gave 0.768 % at ff (``signoff sim`` of the unit bench with ``--schematic`` on commit d0adcda, same sizes). The extracted netlist lists its devices in another order, so we take it that the same seed draws other numbers there. We have not proved this.
+- On the schematic, the same seeds gave 0.768 % at ff (``signoff sim`` of the unit bench with ``--schematic`` on commit d0adcda, with the same unit device and the earlier gate voltages). The extracted netlist lists its devices in another order, so we take it that the same seed draws other numbers there. We have not proved this.
 - A 300-sample run at tt (``signoff sim`` of the unit bench with ``--samples 300`` on commit 91601ff) gave 0.682 % on the extracted cell and 0.632 % on the schematic, against a prediction of 0.680 %.
 
 Run times
@@ -177,18 +177,18 @@ These benchmark figures are from the record run on an 8-core machine. No test is
    * - step
      - seconds
    * - ``similar-cells process``
-     - 1.6
+     - 1.7
    * - ``similar-cells size dac8``
-     - 0.02
-   * - drc
-     - 5.6
-   * - lvs
+     - 0.25
+   * - drc, three cells
+     - 4.6
+   * - lvs, three cells
      - 0.4
-   * - pex
+   * - pex, three cells
      - 0.4
-   * - spec (180 Monte Carlo runs and the corner runs)
-     - 10.8
+   * - spec (180 Monte Carlo runs and the corner runs of three benches)
+     - 10.3
    * - faults (rebuild, extraction and 180 runs)
-     - 11.3
+     - 15.8
    * - lock, rebuilt
-     - 0.0
+     - 0.1

@@ -10,7 +10,7 @@ Two commands do all set-up on a fresh machine.
 
 | command | what it does |
 | --- | --- |
-| `make dac8` | sizes the DAC (`similar-cells process` and `similar-cells size dac8`), builds the netlists and layouts, and runs the sign-off |
+| `make dac8` | sizes the DAC (`similar-cells process` and `similar-cells size dac8`), checks every prediction (`similar-cells check dac8`), builds the netlists and layouts, and runs the sign-off |
 | `make test` | runs the tool's tests |
 
 `make design` renews the committed process data and sizes in design/ after a change of the target. The views and benches always read the committed sizes file, so a patch to it reaches every view.
@@ -20,7 +20,8 @@ The tool's commands are:
 | command | reads | writes |
 | --- | --- | --- |
 | `similar-cells process` | the kit's mismatch library, ngspice sweeps at tt, ss and ff | design/process.toml |
-| `similar-cells size dac8` | design/dac8.target.toml, design/process.toml | design/dac8.sizes.toml |
+| `similar-cells size dac8` | design/dac8.target.toml, design/process.toml, ngspice runs of the unit's stack | design/dac8.sizes.toml |
+| `similar-cells check dac8` | the target, sizes and process data, ngspice | build/check/dac8/report.md, one row per prediction against its own simulation |
 
 ## Sign-off
 
