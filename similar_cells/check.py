@@ -199,16 +199,17 @@ def gate_sweep(sizes, folder, cascode_range, switch_range):
 def gate_rows(sizes, folder):
     bias = sizes["bias"]
     steps = lambda low, high: list(np.arange(low, high + GATE_STEP_V / 2, GATE_STEP_V))
-    grid = gate_sweep(sizes, folder, steps(bias["vcas_v"] - 0.5, bias["vcas_v"] + 0.5), steps(bias["vswh_v"] - 0.4, min(bias["vswh_v"] + 0.4, 3.3)))
+    grid = gate_sweep(sizes, folder, steps(bias["vcas_v"] - 0.5, bias["vcas_v"] + 0.5),
+                      steps(bias["eq16_vswh_v"] - 0.4, min(bias["eq16_vswh_v"] + 0.4, 3.3)))
     best, index = largest(row[2] for row in grid)
     at_prediction = Stack.from_sizes(sizes, "tt", bias["output_min_v"]).impedance(Path(folder, "gates")) / 1e6
     run = f"{len(grid)}-point sweep of both gates in {GATE_STEP_V} V steps, tt, output at {bias['output_min_v']} V, {folder}/gates"
     rows = []
-    for name, predicted, simulated in (("eq15_vcas", bias["vcas_v"], grid[index][0]), ("eq16_vswh", bias["vswh_v"], grid[index][1])):
+    for name, predicted, simulated in (("eq15_vcas", bias["vcas_v"], grid[index][0]), ("eq16_vswh", bias["eq16_vswh_v"], grid[index][1])):
         met, error = within_absolute(predicted, simulated, 0.15)
         rows.append(Row("gate voltages, equations 15 and 16", name.replace("_", " "), predicted, simulated, "V", "0.15 V", met, run, error))
     ratio = at_prediction / best
-    rows.append(Row("gate voltages, equations 15 and 16", "impedance at the predicted gates against the greatest", at_prediction, best,
+    rows.append(Row("gate voltages, equations 15 and 16", "impedance at the chosen gates against the greatest", at_prediction, best,
                     "MOhm", "at least 85 %", ratio >= 0.85, run, f"{ratio - 1:+.1%}"))
     return rows
 
@@ -220,7 +221,7 @@ SIZES_KEYS = {
     "unit": ["device", "w_um", "l_um", "i_ua"],
     "cascode": ["w_um", "l_um"],
     "switch": ["w_um", "l_um"],
-    "bias": ["output_min_v", "source_drain_v", "vcas_v", "vswh_v", "vswl_v"],
+    "bias": ["output_min_v", "source_drain_v", "vcas_v", "eq16_vswh_v", "vswh_v", "vswl_v"],
     "spread": ["published_bound_eq11", "endpoint_bound_eq11"],
     "predicted": ["tt", "ss", "ff"],
     "impedance": ["eq14_mohm", "eq14_body_mohm"],

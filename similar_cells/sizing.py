@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 from . import equations as eq
-from . import segmentation
+from . import rails, segmentation
 from .kit import DEVICES, SizingError, check_ranges, kit_root, snap
 from .process import load
 from .stack import Stack
@@ -14,6 +14,7 @@ CASCODE_LENGTH_UM = 0.45     # kit minimum for sg13_hv_nmos
 SWITCH_LENGTH_UM = 0.45
 OFF_MARGIN_V = 0.4           # off switch gate below its threshold at the tail node
 DRIVE_OVERDRIVE_V = 0.3      # least overdrive of the driver's nmos, gate at VDDD and source at VSWL
+FOLLOWER_HEADROOM_V = 0.3    # VSWH below VDDD, for the pull-up of its follower
 
 # Latch and driver devices. The driver's pmos is wide and its nmos narrow, so its outputs
 # rise faster than they fall and the switch gates cross high.
@@ -167,48 +168,58 @@ def driver_low_limit(vddd_v, slow):
     return level
 
 
-def gate_biases(target, sizes, tt, slow, folder):
-    """Equations 15 and 16 at the minimum output voltage, with overdrives from the stack's operating point at tt.
+def gate_biases(target, sizes, process, corner, vddd_v, drive_process, folder):
+    """Equations 15 and 16 at the minimum output voltage, with overdrives from the stack's operating point.
 
     The overdrives and each threshold at its own source voltage depend on the biases, so the two
-    are solved in turn until the gates move by less than a millivolt. VSWL lies an off margin
-    below the switch threshold, and no higher than the driver can pull at the lowest VDDD.
+    are solved in turn until the gates move by less than a millivolt. VSWH is then held a
+    follower's headroom below VDDD, and VSWL lies an off margin below the switch threshold and
+    no higher than the driver's nmos can pull with its gate at VDDD.
     """
     supply = target["supply"]
     output_min = supply["vdda_min_v"] - supply["output_swing_v"]
     unit_length = sizes["unit"]["l_um"]
     vcas, vswh = output_min / 3 + 1.0, 2 * output_min / 3 + 1.0
     for _ in range(30):
-        stack = Stack.from_sizes(sizes, "tt", output_min, vcas=round(vcas, 4), vswh=round(vswh, 4), vswl=0.0)
+        stack = Stack.from_sizes(sizes, corner, output_min, vcas=round(vcas, 4), vswh=round(vswh, 4), vswl=0.0)
         point = stack.operating_point(folder)
-        overdrive_source = point["source_vgs"] - tt.vt(unit_length)
-        overdrive_cascode = point["cascode_vgs"] - tt.vt_body(point["cascode_vsb"])
-        overdrive_switch = point["switch_vgs"] - tt.vt_body(point["switch_vsb"])
+        overdrive_source = point["source_vgs"] - process.vt(unit_length)
+        overdrive_cascode = point["cascode_vgs"] - process.vt_body(point["cascode_vsb"])
+        overdrive_switch = point["switch_vgs"] - process.vt_body(point["switch_vsb"])
         excess = eq.saturation_excess(output_min, overdrive_source, overdrive_cascode, overdrive_switch)
         source_drain = overdrive_source + excess
         tail = source_drain + overdrive_cascode + excess
-        new_vcas = eq.cascode_gate(tt.vt_body(source_drain), output_min, overdrive_source, overdrive_cascode, overdrive_switch)
-        new_vswh = eq.switch_gate(tt.vt_body(tail), output_min, overdrive_source, overdrive_cascode, overdrive_switch)
+        new_vcas = eq.cascode_gate(process.vt_body(source_drain), output_min, overdrive_source, overdrive_cascode, overdrive_switch)
+        new_vswh = eq.switch_gate(process.vt_body(tail), output_min, overdrive_source, overdrive_cascode, overdrive_switch)
         settled = abs(new_vcas - vcas) < 1e-3 and abs(new_vswh - vswh) < 1e-3
         vcas, vswh = new_vcas, new_vswh
         if settled:
             break
     else:
-        raise SizingError("equations 15 and 16 did not settle against the stack's operating point")
+        raise SizingError(f"equations 15 and 16 did not settle against the stack's operating point at {corner}")
     if excess <= 0:
-        raise SizingError(f"the minimum output voltage {output_min:g} V leaves no saturation margin")
+        raise SizingError(f"the minimum output voltage {output_min:g} V leaves no saturation margin at {corner}")
 
-    vswl = min(tail + tt.vt_body(tail) - OFF_MARGIN_V, driver_low_limit(supply["vddd_min_v"], slow))
+    # Tail under the chosen VSWH, which may lie below equation 16's
+    chosen_vswh = min(vswh, vddd_v - FOLLOWER_HEADROOM_V)
+    eq16_tail, tail = tail, tail
+    for _ in range(50):
+        tail = chosen_vswh - process.vt_body(tail) - overdrive_switch
+
+    vswl = min(tail + process.vt_body(tail) - OFF_MARGIN_V, driver_low_limit(vddd_v, drive_process))
     return {
         "output_min_v": round(output_min, 4),
+        "vddd_v": vddd_v,
         "overdrive_source_v": round(overdrive_source, 4),
         "overdrive_cascode_v": round(overdrive_cascode, 4),
         "overdrive_switch_v": round(overdrive_switch, 4),
         "saturation_excess_v": round(excess, 4),
         "source_drain_v": round(source_drain, 4),
+        "eq16_tail_v": round(eq16_tail, 4),
         "tail_v": round(tail, 4),
         "vcas_v": round(vcas, 3),
-        "vswh_v": round(vswh, 3),
+        "eq16_vswh_v": round(vswh, 3),
+        "vswh_v": round(chosen_vswh, 3),
         "vswl_v": round(vswl, 3),
     }
 
@@ -300,7 +311,14 @@ def size(target_path, process_path, folder="build/size"):
         "predicted": {name: {key: round(value, 6) for key, value in figures.items()} for name, figures in predicted.items()},
     }
     sizes["segmentation"] = split(target, sigma_target)
-    sizes["bias"] = gate_biases(target, sizes, tt, Process(data, device, "ss"), folder)
+    # One set for the benches, held within the follower's and driver's reach at the lowest VDDD,
+    # and one for each corner at its own VDDD, which the bias block is to track
+    slow = Process(data, device, "ss")
+    sizes["bias"] = gate_biases(target, sizes, tt, "tt", supply["vddd_min_v"], slow, folder)
+    sizes["bias_corner"] = {name: gate_biases(target, sizes, Process(data, device, name), name, setting["vdd_v"], Process(data, device, name), folder)
+                            for name, setting in data["corner"].items()}
+    cells = {2 ** converter["binary_bits"]: 2 ** converter["unary_bits"] - 1} | {2 ** k: 1 for k in range(converter["binary_bits"])}
+    sizes["rails"] = rails.size_rails(sizes, cells, folder)
     sizes["impedance"] = impedance(sizes, folder) | {"z_lsb_design_mohm": target["output"]["z_lsb_design_mohm"]}
     for name in ("latch", "driver"):
         check_ranges(target["devices"]["logic_n"], sizes[name]["wn_um"], sizes[name]["ln_um"])

@@ -56,9 +56,9 @@ def run(kit, deck, folder, name="run"):
 
 
 def values(text):
-    """Every 'name = number' line of a log; the last one of a name wins."""
+    """Every 'name = number' line of a log, and each measure with its window after it; the last one of a name wins."""
     found = {}
-    for name, value in re.findall(rf"(?m)^\s*([A-Za-z_][\w]*)\s*=\s*({NUMBER})\s*$", text):
+    for name, value in re.findall(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s*|\s+(?:from|at|with|targ|trig)=.*)$", text):
         found[name.lower()] = float(value)
     return found
 

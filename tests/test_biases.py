@@ -55,11 +55,14 @@ def test_gates_follow_eq15_eq16_from_the_recorded_overdrives():
     tail = source_drain + bias["overdrive_cascode_v"] + excess
     assert bias["saturation_excess_v"] == pytest.approx(excess, abs=2e-4)
     assert bias["source_drain_v"] == pytest.approx(source_drain, abs=2e-4)
-    assert bias["tail_v"] == pytest.approx(tail, abs=2e-4)
+    assert bias["eq16_tail_v"] == pytest.approx(tail, abs=2e-4)
 
     tt = sizing.Process(process.load(ROOT / "design/process.toml"), sizes["unit"]["device"], "tt")
     assert bias["vcas_v"] == pytest.approx(eq.cascode_gate(tt.vt_body(source_drain), bias["output_min_v"], *overdrives), abs=2e-3)
-    assert bias["vswh_v"] == pytest.approx(eq.switch_gate(tt.vt_body(tail), bias["output_min_v"], *overdrives), abs=2e-3)
+    assert bias["eq16_vswh_v"] == pytest.approx(eq.switch_gate(tt.vt_body(tail), bias["output_min_v"], *overdrives), abs=2e-3)
+
+    # The chosen VSWH is equation 16's, held a follower's headroom below the lowest VDDD
+    assert bias["vswh_v"] == pytest.approx(min(bias["eq16_vswh_v"], bias["vddd_v"] - sizing.FOLLOWER_HEADROOM_V), abs=1e-3)
 
 
 # OUTPUT IMPEDANCE AGAINST A DC SWEEP
