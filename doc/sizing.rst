@@ -34,8 +34,20 @@ The cascode and the switches are W_u wide at the kit's least length of 0.45 µm.
 - Equations 15 and 16 give the cascode gate and the switch high level that leave each of the three stacked devices the same drain-source voltage above its overdrive at the minimum output voltage of 2.5 V.
 - Each threshold is taken at the device's own source voltage from the body-effect sweep. The overdrives are V_GS − V_T from an operating point of the stack at tt.
 - The two depend on each other, so the tool solves them in turn until the gates move by less than 1 mV. The result is VCAS = 2.053 V and VSWH = 2.840 V, with 0.537 V of room above each overdrive.
-- VSWL lies 0.4 V below the switch threshold at the tail. It is also no higher than the driver's nmos can pull with its gate at the lowest VDDD of 3.0 V at ss, less 0.3 V of overdrive. That second limit binds and gives 1.779 V.
+- The VSWH follower runs from VDDD, so the tool holds VSWH 0.3 V below the lowest VDDD of 3.0 V, which gives 2.70 V. The impedance is flat near the optimum, and the stack at tt gives 15.4 GΩ with VSWH at either level.
+- VSWL lies 0.4 V below the switch threshold at the tail. It is also no higher than the driver's nmos can pull with its gate at the lowest VDDD, less 0.3 V of overdrive. That second limit binds and gives 1.779 V.
+- The benches hold these values at every corner. The sizes file also gives the same solution at each corner with that corner's devices and VDDD, in [bias_corner], for the bias block to track. VCAS is then 2.053 V at tt, 2.192 V at ss and 1.897 V at ff.
 - Equation 14 as published gives 11.2 GΩ for the unit at tt. With each stacked device's body transconductance added to its gm (our adaptation) it gives 14.5 GΩ. The design target is 16 MΩ per LSB (design review R8).
+
+Switch rails
+------------
+
+A rising switch gate draws its charge from VSWH and a falling one returns it to VSWL. The tool simulates one driver turning one and four switch fingers on and off at tt, and splits the charge into the driver's own and one finger's by a straight line through the two runs.
+
+- One finger takes 2.3 fC from VSWH and the driver itself 11.0 fC. The drivers dominate.
+- The worst step, 0 to 255, switches all 65 cells: 1.30 pC from VSWH and 1.11 pC into VSWL. The plan's estimate of 0.25 pC left out the drivers.
+- Repeated every period at 200 MHz, that is 260 µA on average. The tool biases each follower at four times that, 1.04 mA from VDDD.
+- It sizes the decoupling of each rail so that one step sags it by 25 mV, half of the 50 mV that the rails row allows. That needs 52 pF, more than the plan's floor of 10 pF.
 
 Segmentation
 ------------
@@ -160,7 +172,7 @@ Prediction check
      - 2.990 V
      - 0.15 V
      - met
-   * - impedance at the predicted gates against the greatest of the sweep
+   * - impedance at the chosen gates against the greatest of the sweep
      - 15.4 GΩ
      - 16.8 GΩ
      - at least 85 %
@@ -172,6 +184,6 @@ The three listed misses have reasons that we understand.
 
 - The square-law form of equation 7 reads high at ff, where the unit runs nearer moderate inversion and its gm/ID is below the square law's.
 - Equation 14 as published leaves out the body transconductance of the cascode and switch, whose sources sit above their grounded bodies.
-- Equations 15 and 16 split the room evenly, but the long source gains output resistance with drain voltage faster than the short cascode. The simulated optimum therefore gives the source more room and lifts both gates, by 0.35 V for VCAS and 0.15 V for VSWH. The impedance is flat near the optimum, so the predicted gates still reach 91 % of the greatest impedance.
+- Equations 15 and 16 split the room evenly, but the long source gains output resistance with drain voltage faster than the short cascode. The simulated optimum therefore gives the source more room and lifts both gates, by 0.35 V for VCAS and 0.15 V for VSWH. The impedance is flat near the optimum, so the chosen gates still reach 91 % of the greatest impedance.
 
 A miss that the tool has no reason for makes the check exit with an error.
