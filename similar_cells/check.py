@@ -1,17 +1,16 @@
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from . import behaviour, montecarlo
-from . import equations as eq
 from .kit import SizingError, snap
 from .process import load
 from .sizing import Process, load_target
 from .spice import CORNERS
 from .stack import Stack
+from .toml_text import read
 
 SEEDS = range(1, 61)
 ARRAYS = 10_000
@@ -229,17 +228,7 @@ SIZES_KEYS = {
 
 def run_all(target_path, sizes_path, process_path, folder):
     target = load_target(target_path)
-    path = Path(sizes_path)
-    if not path.is_file():
-        raise SizingError(f"{path} is missing; run similar-cells size")
-    try:
-        sizes = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path} is not valid TOML: {error}") from None
-    for table, keys in SIZES_KEYS.items():
-        for key in keys:
-            if not isinstance(sizes.get(table), dict) or key not in sizes[table]:
-                raise SizingError(f"{path} has no {table}.{key}; run similar-cells size")
+    sizes = read(sizes_path, SIZES_KEYS, "run similar-cells size")
     data = load(process_path)
 
     rows = []

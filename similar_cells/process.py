@@ -1,11 +1,10 @@
 import math
 import time
-import tomllib
 from pathlib import Path
 
 from . import spice
 from .kit import DEVICES, SizingError, read_mismatch
-from .toml_text import dump
+from .toml_text import dump, read
 
 SWEEP_WIDTH_UM = 2.0
 SWEEP_VDS_V = 1.0            # near the unit source's drain voltage
@@ -135,14 +134,4 @@ def write(kit, output, folder):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path} is missing; run similar-cells process")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path} is not valid TOML: {error}") from None
-    for key in ("kit", "mismatch", "device", "body"):
-        if key not in data:
-            raise SizingError(f"{path} has no {key}")
-    return data
+    return read(path, {"kit": [], "mismatch": [], "device": [], "body": []}, "run similar-cells process")

@@ -1,6 +1,5 @@
 import math
 import time
-import tomllib
 from pathlib import Path
 
 from . import equations as eq
@@ -8,7 +7,7 @@ from . import rails, segmentation
 from .kit import DEVICES, SizingError, check_ranges, kit_root, snap
 from .process import load
 from .stack import Stack
-from .toml_text import dump
+from .toml_text import dump, read
 
 CASCODE_LENGTH_UM = 0.45     # kit minimum for sg13_hv_nmos
 SWITCH_LENGTH_UM = 0.45
@@ -34,17 +33,7 @@ TARGET_KEYS = {
 # TARGET
 
 def load_target(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path} is missing")
-    try:
-        target = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path} is not valid TOML: {error}") from None
-    for table, keys in TARGET_KEYS.items():
-        for key in keys:
-            if key not in target.get(table, {}):
-                raise SizingError(f"{path} has no {table}.{key}")
+    target = read(path, TARGET_KEYS, "see design/dac8.target.toml")
     for table, keys in TARGET_KEYS.items():
         for key in keys:
             value = target[table][key]

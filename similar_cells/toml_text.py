@@ -1,3 +1,27 @@
+import tomllib
+from pathlib import Path
+
+from .kit import SizingError
+
+
+def read(path, tables, hint):
+    """A TOML file that must hold every key of tables ({table: [keys]}, or a top-level key with an empty list)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path} is missing; {hint}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path} is not valid TOML: {error}") from None
+    for table, keys in tables.items():
+        if table not in data:
+            raise SizingError(f"{path} has no {table}; {hint}")
+        for key in keys:
+            if not isinstance(data[table], dict) or key not in data[table]:
+                raise SizingError(f"{path} has no {table}.{key}; {hint}")
+    return data
+
+
 def _value(value):
     if isinstance(value, bool):
         return "true" if value else "false"
