@@ -36,12 +36,20 @@ design: $(TOOL)
 # VIEWS
 netlists: $(HDL21)
 	$(HDL21) generators/netlists.py --sizes design/dac8.sizes.toml --out build/netlists
+	$(HDL21) generators/bias.py --sizes design/dac8.sizes.toml --out build/netlists
+	$(HDL21) generators/decoder.py --out build/netlists
 
 layout:
 	mkdir -p build/gds
 	klayout -zz -r layout/unit_cell.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/unit_cell.gds
 	klayout -zz -r layout/unit_cell.py -rd sizes=design/dac8.sizes.toml -rd n=2 -rd top=cell_2u -rd out=build/gds/cell_2u.gds
 	klayout -zz -r layout/unit_cell.py -rd sizes=design/dac8.sizes.toml -rd n=4 -rd top=cell_4u -rd out=build/gds/cell_4u.gds
+	klayout -zz -r layout/bias.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/bias.gds
+	klayout -zz -r layout/rail_decap.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/rail_decap.gds
+	klayout -zz -r layout/decoder.py -rd cell=row_decoder -rd out=build/gds/row_decoder.gds
+	klayout -zz -r layout/decoder.py -rd cell=column_decoder -rd out=build/gds/column_decoder.gds
+	klayout -zz -r layout/decoder.py -rd cell=local_gate -rd out=build/gds/local_gate.gds
+	klayout -zz -r layout/decoder.py -rd cell=dummy_decoder -rd out=build/gds/dummy_decoder.gds
 
 # SIGN-OFF
 signoff:

@@ -31,12 +31,12 @@ The plan of the project was reviewed once before any design work. Every fault be
      - medium
      - VSWH from a 31.4 µA bias branch sagged by about 0.2 V after a 0 to 255 step.
      - VSWH and VSWL come from low-impedance followers on VDDD with at least 10 pF of decoupling.
-     - Not built yet. In unit_cell the rails are ports, fed by bench sources. The followers come with the switch array.
+     - The bias block drives VSWH and VSWL from pmos source followers on VDDD with a pull-up of about 1 mA each, and rail_decap holds about 54 pF on each rail. The project's rows rails_vswh and rails_vswl hold both rails within 50 mV by the next falling edge after a 0 to 255 step of all 65 cells at ss and 3.0 V, and rail_decoupling holds the decoupling to the tool's figure (doc/bias.rst).
    * - R5
      - high
      - The CI budget did not close.
      - The dynamic benches are budgeted at three corners, and the static and dynamic lines are timed before the top is integrated.
-     - Partly. doc/unit_cell.rst records the time of each sign-off check of this run. The converter's lines are not timed yet.
+     - doc/timing.rst times the static sweep and the 64-sample transient on a stand-in of the whole converter at schematic level and corrects the budget from them. doc/unit_cell.rst records the time of each sign-off check. The lines of the extracted converter remain estimates until its top exists.
    * - R6
      - medium
      - With the gate held at a fixed voltage, halving L raised σ/I by only √2, so the planted fault was often missed.

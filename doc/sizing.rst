@@ -54,7 +54,7 @@ Segmentation
 
 The cost study of Sections 2.2 and 3 counts, for each split of the 8 bits, the current cells (each with its latch, driver and switch pair), the control lines of the thermometer decoders and their area. A decoder of k inputs drives 2^k − 1 lines, and one more input doubles its area, as in the paper's equations 1 to 4. For the paper's 9 unary bits the model gives 46 control lines in rows and columns and 21 in 3-D, the paper's counts.
 
-The areas below use 41 µm² for a unit (source piece and switch pair of unit_cell as drawn) and 165 µm² for a cell's latch and driver. A 3-to-7 decoder is taken as 500 µm², an estimate until the decoders are drawn.
+The areas below use 41 µm² for a unit (source piece and switch pair of unit_cell as drawn) and 165 µm² for a cell's latch and driver. A 3-to-7 decoder is taken as 594 µm², the mean of the row and column decoders as drawn.
 
 .. list-table:: Splits of 8 bits, from design/dac8.sizes.toml
    :header-rows: 1
@@ -71,38 +71,38 @@ The areas below use 41 µm² for a unit (source piece and switch pair of unit_ce
      - 6
      - 5
      - 13,590
-     - 500
+     - 594
      - 0.134
    * - 5
      - 34
      - 10
      - 7
      - 16,065
-     - 750
+     - 891
      - 0.093
    * - 6
      - 65
      - 14
      - 9
      - 21,180
-     - 1,000
+     - 1,188
      - 0.064
    * - 7
      - 128
      - 22
      - 13
      - 31,575
-     - 1,500
+     - 1,782
      - 0.042
    * - 8
      - 255
      - 30
      - 17
      - 52,530
-     - 2,000
+     - 2,376
      - 0.024
 
-Area grows with every unary bit, while the binary bits raise the glitch energy. The paper found 75 % unary bits to be the best balance for glitch energy. The tool picks the split of least area that has at least that share and a DNL within 0.5 LSB at the yield, which is 6 + 2, the split of the plan. Row-column decoding of 6 bits needs 14 control lines and 3-D decoding 9. We keep row-column decoding, as the plan does, because 3-D decoding saves only 5 lines and 250 µm² at this size.
+Area grows with every unary bit, while the binary bits raise the glitch energy. The paper found 75 % unary bits to be the best balance for glitch energy. The tool picks the split of least area that has at least that share and a DNL within 0.5 LSB at the yield, which is 6 + 2, the split of the plan. Row-column decoding of 6 bits needs 14 control lines and 3-D decoding 9. We keep row-column decoding, as the plan does, because 3-D decoding saves only 5 lines and about 300 µm² at this size.
 
 Prediction check
 ----------------

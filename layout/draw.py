@@ -7,10 +7,10 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "NWell": (31, 0), "ThickGateOx": (44, 0),
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
 }
-METALS = ["Metal1", "Metal2", "Metal3"]
-VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3"}
 
 # DESIGN RULES
 CONT = 0.16          # Cnt.a
@@ -95,12 +95,14 @@ class Canvas:
 class Device:
     """A placed transistor with its active, gate and Metal1 strip boxes.
 
-    strips[0] is the strip at the left for rot 0, or at the bottom for rot 90.
+    strips[0] is the strip at the left for rot 0, or at the bottom for rot 90. gate spans all fingers,
+    and gates holds each finger's poly in the order of the strips.
     """
 
-    def __init__(self, kind, w, l, active, gate, strips, rot):
+    def __init__(self, kind, w, l, active, gate, strips, rot, gates=None):
         self.kind, self.w, self.l, self.rot = kind, w, l, rot
         self.active, self.gate, self.strips = active, gate, strips
+        self.gates = gates or [gate]
 
     @property
     def gate_x(self):
@@ -119,12 +121,12 @@ def _boxes(cell, layer):
     return boxes
 
 
-def device(canvas, kind, w, l, x, y, rot=0, cell=None):
-    """One finger of nmosHV or pmosHV with its active box's lower left at (x, y).
+def device(canvas, kind, w, l, x, y, rot=0, cell=None, fingers=1):
+    """nmosHV or pmosHV with fingers of width w, its active box's lower left at (x, y).
 
     At rot 0 the gate poly is vertical and the current flows along x. At rot 90 it flows along y.
     """
-    pcell = canvas.pcell(kind, {"w": um_string(w), "l": um_string(l), "ng": 1})
+    pcell = canvas.pcell(kind, {"w": um_string(w * fingers), "l": um_string(l), "ng": fingers})
     active = pcell.bbox_per_layer(canvas.layer["Activ"])
     rotated = active.transformed(db.Trans(rot // 90, False, 0, 0))
     placement = db.Trans(rot // 90, False, dbu(x) - rotated.left, dbu(y) - rotated.bottom)
@@ -133,7 +135,9 @@ def device(canvas, kind, w, l, x, y, rot=0, cell=None):
     gate = box_um(pcell.bbox_per_layer(canvas.layer["GatPoly"]).transformed(placement))
     strips = [box_um(box.transformed(placement)) for box in _boxes(pcell, canvas.layer["Metal1"])]
     strips.sort(key=lambda box: (box[0], box[1]) if rot == 0 else (box[1], box[0]))
-    return Device(kind, w, l, box_um(active.transformed(placement)), gate, strips, rot)
+    gates = [box_um(box.transformed(placement)) for box in _boxes(pcell, canvas.layer["GatPoly"])]
+    gates.sort(key=lambda box: (box[0], box[1]) if rot == 0 else (box[1], box[0]))
+    return Device(kind, w, l, box_um(active.transformed(placement)), gate, strips, rot, gates)
 
 
 # CONTACTS AND VIAS

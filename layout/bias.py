@@ -1,0 +1,241 @@
+"""Layout of the bias block from the device table of generators/bias.py."""
+
+import importlib.util
+import os
+import sys
+import tomllib
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import draw  # noqa: E402
+
+NMOS, PMOS = "nmosHV", "pmosHV"
+STUB_WIDTH = 0.24     # Metal2 and Metal4 stubs down and up to the tracks
+TRACK_WIDTH = 0.24    # Metal3 tracks
+TRACK_PITCH = 0.56
+GATE_REACH = 0.50     # gate contact beyond the active's right edge
+DEVICE_GAP = 0.80     # gate contact to the next device's active
+WELL_GAP = 3.30       # devices in wells of different nets, NW.b1 (1.8) and NW.c1 (0.62) on each side
+TAP_HEIGHT = 1.0      # ntap1 1 um tall for NBL.a
+TAP_GAP = 0.80        # active to the tap bus, pSD.j1 and pSD.i1 (0.40) with room
+WELL_MARGIN = 0.70    # NWell beyond the ntap bus and the pmos actives, NW.e1 and NW.c1 (0.62)
+PORT_PAD = (0.60, 0.29)
+
+# Devices of each row from the left, the pmos row in wells named by their net
+NMOS_ROW = ["mline", "mdsrc0", "mdcas0", "mdsrc1", "mdcas1", "mdsrc2", "mdcas2", "mdsrc3", "mdcas3",
+            "mcref", "mcsrc0", "mccas0", "mcsrc1", "mccas1", "mcsrc2", "mccas2", "mccas3", "mccas4",
+            "mbref", "mneq", "mncap", "mndrvs", "mndrv", "mnoff", "mgeq", "mgcap", "mgdrv", "mgoff"]
+ROTATED = {"mdsrc0", "mdsrc1", "mdsrc2", "mdsrc3", "mdcas0", "mdcas1", "mdcas2", "mdcas3",
+           "mcref", "mcsrc0", "mcsrc1", "mcsrc2", "mccas0", "mccas1", "mccas2", "mccas3", "mccas4",
+           "mbref", "mneq", "mncap", "mndrvs"}
+PMOS_WELLS = [("VDDA", ["mpa", "mpcas"]), ("eqtail", ["mpeqtail"]), ("tdrv", ["mprep"]),
+              ("VDDD", ["mpb", "mpeq", "mpcap", "mpoff", "mpuh", "mpul"]),
+              ("VSWH", ["mfeq", "mfcap"]), ("VSWL", ["mfdrv", "mfoff"])]
+
+
+def load_generator():
+    # by path, since this script is itself named bias
+    path = os.path.join(os.path.dirname(HERE), "generators", "bias.py")
+    spec = importlib.util.spec_from_file_location("bias_generator", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# DEVICES
+class Placed:
+    """A device of the table, drawn facing the channel, with the stubs that its terminals need.
+
+    A device named in ROTATED lies as the array's sources and cascodes, its current along y.
+    """
+
+    def __init__(self, canvas, spec, x, edge, facing):
+        self.spec, self.facing = spec, facing
+        kind = NMOS if spec.kind == "nmos" else PMOS
+        self.terminals = []  # (net, x, y of the via)
+        if spec.name in ROTATED:
+            self.rotated(canvas, kind, spec, x, edge)
+            return
+        y = edge - spec.w if facing == "up" else edge
+        self.device = draw.device(canvas, kind, spec.w, spec.l, x, y, fingers=spec.fingers)
+        active = self.device.active
+        self.right = active[2] + GATE_REACH + 0.15
+
+        # source and drain strips, alternating from the left
+        sign = 1 if facing == "up" else -1
+        inner = active[3] if facing == "up" else active[1]
+        via_y = draw.snap(inner - sign * 0.20) if spec.w >= 0.8 else draw.snap(draw.centre(active)[1])
+        self.strips = [(spec.s if k % 2 == 0 else spec.d, strip) for k, strip in enumerate(self.device.strips)]
+        for net, strip in self.strips:
+            self.terminals.append((net, draw.snap(draw.centre(strip)[0]), via_y))
+
+        # gate fingers joined by a poly bar beyond the channel side, contacted right of the active
+        gates = self.device.gates
+        bar = (inner + sign * 0.10, inner + sign * 0.40)
+        for gate in gates:
+            canvas.rect("GatPoly", (gate[0], inner, gate[2], bar[1]))
+        contact_x = draw.snap(active[2] + GATE_REACH)
+        canvas.rect("GatPoly", (gates[0][0], bar[0], contact_x + 0.15, bar[1]))
+        self.gate_contact(canvas, spec.g, contact_x, draw.snap((bar[0] + bar[1]) / 2), sign)
+
+    def rotated(self, canvas, kind, spec, x, edge):
+        pcell = canvas.pcell(kind, {"w": draw.um_string(spec.w), "l": draw.um_string(spec.l), "ng": 1})
+        height = pcell.dbbox_per_layer(canvas.layer["Activ"]).width()
+        self.device = draw.device(canvas, kind, spec.w, spec.l, x, edge - height, rot=90)
+        active = self.device.active
+        self.right = active[2] + GATE_REACH + 0.15
+
+        # source strip below, drain strip above, each with its via at its own x
+        source, drain = self.device.strips
+        self.strips = [(spec.s, source), (spec.d, drain)]
+        self.terminals.append((spec.s, draw.snap(active[0] + 0.30), draw.snap(draw.centre(source)[1])))
+        self.terminals.append((spec.d, draw.snap(active[2] - 0.30), draw.snap(draw.centre(drain)[1])))
+
+        # gate poly out to the right
+        gate = self.device.gate
+        contact_x = draw.snap(active[2] + GATE_REACH)
+        contact_y = draw.snap(draw.centre(gate)[1])
+        canvas.rect("GatPoly", (gate[2] - 0.1, contact_y - 0.15, contact_x + 0.15, contact_y + 0.15))
+        self.gate_contact(canvas, spec.g, contact_x, contact_y, 1)
+
+    def gate_contact(self, canvas, net, x, y, sign):
+        half = draw.CONT / 2
+        canvas.rect("Cont", (x - half, y - half, x + half, y + half))
+        canvas.rect("Metal1", (x - 0.15, y - sign * 0.15, x + 0.15, y + sign * 0.55))
+        self.terminals.append((net, x, draw.snap(y + sign * 0.40)))
+
+
+def place_row(canvas, specs, x, edge, facing):
+    placed = []
+    for spec in specs:
+        device = Placed(canvas, spec, x, edge, facing)
+        placed.append(device)
+        x = device.right + DEVICE_GAP
+    return placed
+
+
+# CHANNEL
+def tracks_for(nets, bottom):
+    return {net: draw.snap(bottom + TRACK_PITCH / 2 + k * TRACK_PITCH) for k, net in enumerate(nets)}
+
+
+def stub(canvas, net, x, via_y, tracks, facing, spans):
+    """A Metal2 stub up from an nmos terminal, or a Metal4 stub down from a pmos one, to the net's track."""
+    track_y = tracks[net]
+    if facing == "up":
+        draw.via(canvas, x, via_y, "Metal1", "Metal2", pads={"Metal2": (0.29, 0.29)})
+        canvas.rect("Metal2", (x - STUB_WIDTH / 2, via_y, x + STUB_WIDTH / 2, track_y))
+        draw.via(canvas, x, track_y, "Metal2", "Metal3", pads={"Metal2": (STUB_WIDTH, 0.29), "Metal3": (0.29, TRACK_WIDTH)})
+    else:
+        draw.via(canvas, x, via_y, "Metal1", "Metal4", pads={"Metal4": (0.29, 0.29)})
+        canvas.rect("Metal4", (x - STUB_WIDTH / 2, track_y, x + STUB_WIDTH / 2, via_y))
+        draw.via(canvas, x, track_y, "Metal3", "Metal4", pads={"Metal3": (0.29, TRACK_WIDTH), "Metal4": (STUB_WIDTH, 0.29)})
+    low, high = spans.get(net, (x, x))
+    spans[net] = (min(low, x), max(high, x))
+
+
+# TAPS AND WELLS
+def tap_bus(canvas, kind, x1, x2, y):
+    """A tap strip from x1 to x2 with its lower edge at y, returning its Metal1 box."""
+    active = draw.tap(canvas, kind, x1, y, w=x2 - x1, l=TAP_HEIGHT)
+    return (active[0] + 0.23, active[1] + 0.03, active[2] - 0.23, active[3] - 0.03)
+
+
+def strips_to_bus(canvas, placed, net, bus):
+    for device in placed:
+        for strip_net, strip in device.strips:
+            if strip_net == net:
+                low, high = min(strip[1], bus[1] + 0.1), max(strip[3], bus[3] - 0.1)
+                canvas.rect("Metal1", (strip[0], low, strip[2], high))
+
+
+# CELL
+def bias_layout(sizes, top="bias"):
+    generator = load_generator()
+    specs = {spec.name: spec for spec in generator.bias_devices(sizes)}
+    listed = NMOS_ROW + [name for _, names in PMOS_WELLS for name in names]
+    if sorted(listed) != sorted(specs):
+        raise ValueError(f"the rows and the generator's devices differ: {sorted(set(listed) ^ set(specs))}")
+    nmos_specs = [specs[name] for name in NMOS_ROW]
+    canvas = draw.Canvas(top)
+    rect = canvas.rect
+
+    # nmos row, tops on one line, over a ptap bus
+    x0 = 2.0
+    nmos_top = TAP_HEIGHT + TAP_GAP + max(spec.w for spec in nmos_specs)
+    nmos = place_row(canvas, nmos_specs, x0, nmos_top, "up")
+    right = nmos[-1].right
+    ptap = tap_bus(canvas, "ptap1", x0 - 1.0, right + 0.5, 0.0)
+    strips_to_bus(canvas, nmos, "VSS", ptap)
+
+    # channel, one track for each net
+    nets = sorted({net for spec in specs.values() for net in (spec.d, spec.g, spec.s)},
+                  key=lambda net: (net not in generator.PORTS["bias"], net))
+    channel = draw.snap(nmos_top + 1.4)
+    tracks = tracks_for(nets, channel)
+    channel_top = channel + len(nets) * TRACK_PITCH
+
+    # pmos row in its wells, bottoms on one line
+    pmos_bottom = draw.snap(channel_top + 1.4)
+    pmos_height = max(specs[name].w for _, names in PMOS_WELLS for name in names)
+    ntap_y = draw.snap(pmos_bottom + pmos_height + TAP_GAP)
+    pmos, x = [], x0
+    for net, names in PMOS_WELLS:
+        group = place_row(canvas, [specs[name] for name in names], x, pmos_bottom, "down")
+        left, group_right = group[0].device.active[0], group[-1].right
+        bus = tap_bus(canvas, "ntap1", left, group_right, ntap_y)
+        strips_to_bus(canvas, group, net, bus)
+        rect("NWell", (left - WELL_MARGIN, pmos_bottom - WELL_MARGIN, group_right + WELL_MARGIN,
+                       ntap_y + TAP_HEIGHT + WELL_MARGIN))
+        top = max(device.device.active[3] for device in group)
+        rect("pSD", (left - 0.30, pmos_bottom - 0.40, group[-1].device.active[2] + 0.30, top + 0.40))
+        pmos += group
+        x = group_right + WELL_GAP
+    right = max(right, pmos[-1].right)
+
+    # stubs and tracks
+    spans = {}
+    for device in nmos + pmos:
+        for net, x, via_y in device.terminals:
+            stub(canvas, net, x, via_y, tracks, device.facing, spans)
+
+    # ports at the channel's left end
+    port_x = x0 - 1.2
+    for net in generator.PORTS["bias"]:
+        y = tracks[net]
+        low, high = spans[net]
+        spans[net] = (port_x, high)
+        draw.via(canvas, port_x, y, "Metal1", "Metal3",
+                 pads={"Metal1": PORT_PAD, "Metal2": (0.50, 0.29), "Metal3": (0.29, TRACK_WIDTH)})
+        draw.pin(canvas, net, (port_x - PORT_PAD[0] / 2, y - PORT_PAD[1] / 2, port_x + PORT_PAD[0] / 2, y + PORT_PAD[1] / 2))
+    for net, (low, high) in spans.items():
+        y = tracks[net]
+        rect("Metal3", (low - 0.145, y - TRACK_WIDTH / 2, high + 0.145, y + TRACK_WIDTH / 2))
+
+    # The devices draw their own ThickGateOx, but the gate bars and taps need it too, so one region
+    # covers the whole cell.
+    rect("ThickGateOx", draw.grow((x0 - 1.0, 0.0, right + 0.5, ntap_y + TAP_HEIGHT), 0.3))
+
+    # lower left corner to the origin
+    bbox = canvas.top.bbox()
+    canvas.top.transform(draw.db.Trans(-bbox.left, -bbox.bottom))
+    return canvas
+
+
+def main():
+    options = globals()  # klayout -rd name=value sets these
+    sizes_path = options.get("sizes", "design/dac8.sizes.toml")
+    out = options.get("out", "build/gds/bias.gds")
+    with open(sizes_path, "rb") as f:
+        sizes = tomllib.load(f)
+    canvas = bias_layout(sizes)
+
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    canvas.write(out)
+    bbox = canvas.top.dbbox()
+    print(f"bias: from {sizes_path}: {bbox.width():.3f} x {bbox.height():.3f} um = "
+          f"{bbox.width() * bbox.height():.1f} um2 -> {out}")
+
+
+if __name__ == "__main__":
+    main()
