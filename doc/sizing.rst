@@ -107,7 +107,7 @@ Area grows with every unary bit, while the binary bits raise the glitch energy. 
 Prediction check
 ----------------
 
-``similar-cells check dac8`` on commit 8d7f1d2 wrote build/check/dac8/report.md. Each row there names its run. The main figures are these.
+``similar-cells check dac8`` in the CI run (``.ci/run``) on a clean clone of commit 87fba2e wrote build/check/dac8/report.md. Each row there names its run. The main figures are these.
 
 .. list-table::
    :header-rows: 1
