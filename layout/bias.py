@@ -1,12 +1,9 @@
 """Layout of the bias block from the device table of generators/bias.py."""
 
-import importlib.util
 import os
 import sys
-import tomllib
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
 
 NMOS, PMOS = "nmosHV", "pmosHV"
@@ -31,15 +28,6 @@ ROTATED = {"mdsrc0", "mdsrc1", "mdsrc2", "mdsrc3", "mdcas0", "mdcas1", "mdcas2",
 PMOS_WELLS = [("VDDA", ["mpa", "mpcas"]), ("eqtail", ["mpeqtail"]), ("tdrv", ["mprep"]),
               ("VDDD", ["mpb", "mpeq", "mpcap", "mpoff", "mpuh", "mpul"]),
               ("VSWH", ["mfeq", "mfcap"]), ("VSWL", ["mfdrv", "mfoff"])]
-
-
-def load_generator():
-    # by path, since this script is itself named bias
-    path = os.path.join(os.path.dirname(HERE), "generators", "bias.py")
-    spec = importlib.util.spec_from_file_location("bias_generator", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 # DEVICES
@@ -135,12 +123,6 @@ def stub(canvas, net, x, via_y, tracks, facing, spans):
 
 
 # TAPS AND WELLS
-def tap_bus(canvas, kind, x1, x2, y):
-    """A tap strip from x1 to x2 with its lower edge at y, returning its Metal1 box."""
-    active = draw.tap(canvas, kind, x1, y, w=x2 - x1, l=TAP_HEIGHT)
-    return (active[0] + 0.23, active[1] + 0.03, active[2] - 0.23, active[3] - 0.03)
-
-
 def strips_to_bus(canvas, placed, net, bus):
     for device in placed:
         for strip_net, strip in device.strips:
@@ -151,7 +133,7 @@ def strips_to_bus(canvas, placed, net, bus):
 
 # CELL
 def bias_layout(sizes, top="bias"):
-    generator = load_generator()
+    generator = draw.generator("bias")
     specs = {spec.name: spec for spec in generator.bias_devices(sizes)}
     listed = NMOS_ROW + [name for _, names in PMOS_WELLS for name in names]
     if sorted(listed) != sorted(specs):
@@ -165,7 +147,7 @@ def bias_layout(sizes, top="bias"):
     nmos_top = TAP_HEIGHT + TAP_GAP + max(spec.w for spec in nmos_specs)
     nmos = place_row(canvas, nmos_specs, x0, nmos_top, "up")
     right = nmos[-1].right
-    ptap = tap_bus(canvas, "ptap1", x0 - 1.0, right + 0.5, 0.0)
+    ptap = draw.tap_bus(canvas, "ptap1", x0 - 1.0, right + 0.5, 0.0, TAP_HEIGHT)
     strips_to_bus(canvas, nmos, "VSS", ptap)
 
     # channel, one track for each net
@@ -183,7 +165,7 @@ def bias_layout(sizes, top="bias"):
     for net, names in PMOS_WELLS:
         group = place_row(canvas, [specs[name] for name in names], x, pmos_bottom, "down")
         left, group_right = group[0].device.active[0], group[-1].right
-        bus = tap_bus(canvas, "ntap1", left, group_right, ntap_y)
+        bus = draw.tap_bus(canvas, "ntap1", left, group_right, ntap_y, TAP_HEIGHT)
         strips_to_bus(canvas, group, net, bus)
         rect("NWell", (left - WELL_MARGIN, pmos_bottom - WELL_MARGIN, group_right + WELL_MARGIN,
                        ntap_y + TAP_HEIGHT + WELL_MARGIN))
@@ -212,29 +194,15 @@ def bias_layout(sizes, top="bias"):
         y = tracks[net]
         rect("Metal3", (low - 0.145, y - TRACK_WIDTH / 2, high + 0.145, y + TRACK_WIDTH / 2))
 
-    # The devices draw their own ThickGateOx, but the gate bars and taps need it too, so one region
-    # covers the whole cell.
-    rect("ThickGateOx", draw.grow((x0 - 1.0, 0.0, right + 0.5, ntap_y + TAP_HEIGHT), 0.3))
-
-    # lower left corner to the origin
-    bbox = canvas.top.bbox()
-    canvas.top.transform(draw.db.Trans(-bbox.left, -bbox.bottom))
+    draw.thick_oxide(canvas, (x0 - 1.0, 0.0, right + 0.5, ntap_y + TAP_HEIGHT))
+    draw.to_origin(canvas)
     return canvas
 
 
 def main():
     options = globals()  # klayout -rd name=value sets these
-    sizes_path = options.get("sizes", "design/dac8.sizes.toml")
-    out = options.get("out", "build/gds/bias.gds")
-    with open(sizes_path, "rb") as f:
-        sizes = tomllib.load(f)
-    canvas = bias_layout(sizes)
-
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    canvas.write(out)
-    bbox = canvas.top.dbbox()
-    print(f"bias: from {sizes_path}: {bbox.width():.3f} x {bbox.height():.3f} um = "
-          f"{bbox.width() * bbox.height():.1f} um2 -> {out}")
+    sizes_path, sizes = draw.read_sizes(options)
+    draw.save(bias_layout(sizes), options, f"bias: from {sizes_path}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
+import subcircuit  # noqa: E402
 
 KINDS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 SUPPLIES = ("VDDD", "VSS")
@@ -41,34 +42,14 @@ def micrometres(text):
 
 def read_schematic(path, cell):
     """The ports of cell and its devices in order."""
-    lines = []
-    with open(path) as f:
-        for raw in f:
-            raw = raw.rstrip("\n")
-            if not raw.strip() or raw.startswith("*"):
-                continue
-            if raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:]
-            else:
-                lines.append(raw)
-
-    ports, devices, inside = None, [], False
-    for line in lines:
-        words = line.split()
-        if words[0].upper() == ".SUBCKT":
-            inside = words[1] == cell
-            if inside:
-                ports = words[2:]
-        elif words[0].upper() == ".ENDS":
-            inside = False
-        elif inside:
-            name, drain, gate, source, _, model = words[:6]
-            if model not in KINDS:
-                raise ValueError(f"{path}: {name} is a {model}, not one of {sorted(KINDS)}")
-            params = dict(word.split("=", 1) for word in words[6:])
-            devices.append(Mos(name, drain, gate, source, model, micrometres(params["w"]), micrometres(params["l"])))
-    if ports is None:
-        raise ValueError(f"{path} has no subcircuit {cell}")
+    ports, lines = subcircuit.read(path, cell)
+    devices = []
+    for words in lines:
+        name, drain, gate, source, _, model = words[:6]
+        if model not in KINDS:
+            raise ValueError(f"{path}: {name} is a {model}, not one of {sorted(KINDS)}")
+        params = dict(word.split("=", 1) for word in words[6:])
+        devices.append(Mos(name, drain, gate, source, model, micrometres(params["w"]), micrometres(params["l"])))
     return ports, devices
 
 
@@ -289,22 +270,9 @@ def decoder_cell(cell, schematic):
         x1, x2 = max(p.gate[0], n.gate[0]), min(p.gate[2], n.gate[2])
         rect("GatPoly", (x1, n.gate[3] - 0.1, x2, p.gate[1] + 0.1))
 
-    # VSS rail and ptaps
-    vss = rect("Metal1", (left, 0.03, right, 0.97))
-    x = left + 0.2
-    while x + 1.0 <= right - 0.2 + 1e-6:
-        draw.tap(canvas, "ptap1", x, 0.0)
-        x += 3.0
-
-    # VDDD rail, ntaps and NWell, as in the latch of unit_cell
-    rail_y = pmos_top + 0.80  # NBL.f, ntap nBuLay 0.5 from P+ Activ
-    vdd = rect("Metal1", (left, rail_y + 0.03, right, rail_y + 0.97))
-    x = column_x[0] + 0.70
-    while x + 1.0 <= column_x[-1] + width - 0.70 + 1e-6:
-        draw.tap(canvas, "ntap1", x, rail_y)
-        x += 3.5
-    rect("NWell", (left, pmos_bottom - 0.62, right, rail_y + 1.0 + 1.30))
-    rect("pSD", (column_x[0] - 0.18, pmos_bottom - 0.40, column_x[-1] + width + 0.18, pmos_top + 0.40))
+    # rails, taps, NWell and pSD, as in the latch of unit_cell
+    pmos_right = column_x[-1] + width
+    vss, vdd, well_top = draw.supply_rails(canvas, left, right, column_x[0], pmos_right, pmos_bottom, pmos_top)
 
     # supply strips to the rails
     for c in range(len(pairs)):
@@ -331,15 +299,14 @@ def decoder_cell(cell, schematic):
             draw.contact(canvas, x, y, pad=(0.21, 0.29), poly=True)
             rect("Metal1", (x - TIE_WIDTH / 2, vss[3] - 0.1, x + TIE_WIDTH / 2, y + 0.145))
 
-    # The devices draw their own ThickGateOx, but the gate extensions and taps need it too.
-    rect("ThickGateOx", draw.grow((left, 0.0, right, rail_y + 2.3), 0.3))
+    draw.thick_oxide(canvas, (left, 0.0, right, well_top))
 
     # ports
     for port in ports:
         if port == "VDDD":
-            draw.pin(canvas, port, (left + 0.1, vdd[1], left + 1.1, vdd[3]))
+            draw.rail_pin(canvas, port, vdd, left)
         elif port == "VSS":
-            draw.pin(canvas, port, (left + 0.1, vss[1], left + 1.1, vss[3]))
+            draw.rail_pin(canvas, port, vss, left)
         elif port in boxes:
             draw.pin(canvas, port, boxes[port])
         elif port in pieces:
@@ -349,9 +316,7 @@ def decoder_cell(cell, schematic):
         else:
             raise ValueError(f"port {port} of {cell} reaches no device")
 
-    # lower left corner to the origin
-    bbox = canvas.top.bbox()
-    canvas.top.transform(draw.db.Trans(-bbox.left, -bbox.bottom))
+    draw.to_origin(canvas)
     return canvas, len(devices), tracks
 
 
@@ -359,14 +324,8 @@ def main():
     options = globals()  # klayout -rd name=value sets these
     cell = options.get("cell", "local_gate")
     schematic = options.get("schematic", f"cells/{cell}.spice")
-    out = options.get("out", f"build/gds/{cell}.gds")
     canvas, count, tracks = decoder_cell(cell, schematic)
-
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    canvas.write(out)
-    bbox = canvas.top.dbbox()
-    print(f"{cell}: {count} devices, {tracks} tracks, from {schematic}: "
-          f"{bbox.width():.3f} x {bbox.height():.3f} um = {bbox.width() * bbox.height():.1f} um2 -> {out}")
+    draw.save(canvas, options, f"{cell}: {count} devices, {tracks} tracks, from {schematic}")
 
 
 if __name__ == "__main__":

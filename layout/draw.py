@@ -1,7 +1,13 @@
 """Drawing helpers for SG13G2 layouts in KLayout Python, in micrometres on the 5 nm grid."""
 
+import importlib.util
+import os
+import tomllib
+
 import klayout.db as db
 
+HERE = os.path.dirname(os.path.abspath(__file__))
+SIZES = "design/dac8.sizes.toml"
 GRID = 0.005
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
@@ -241,6 +247,41 @@ def tap(canvas, kind, x, y, w=1.0, l=1.0, cell=None):
     return box_um(active.transformed(placement))
 
 
+def tap_bus(canvas, kind, x1, x2, y, height=1.0):
+    """A tap strip from x1 to x2 with its lower edge at y, returning its Metal1 box."""
+    active = tap(canvas, kind, x1, y, w=x2 - x1, l=height)
+    return (active[0] + 0.23, active[1] + 0.03, active[2] - 0.23, active[3] - 0.03)
+
+
+def supply_rails(canvas, left, right, pmos_left, pmos_right, pmos_bottom, pmos_top, cell=None):
+    """The VSS rail and its ptaps at y = 0, and the VDDD rail and its ntaps above a PMOS row, in one NWell.
+
+    Returns the two rails' Metal1 boxes and the top of the NWell.
+    """
+    # VSS rail and ptaps
+    vss = canvas.rect("Metal1", (left, 0.03, right, 0.97), cell)
+    x = left + 0.2
+    while x + 1.0 <= right - 0.2 + 1e-6:
+        tap(canvas, "ptap1", x, 0.0, cell=cell)
+        x += 3.0
+
+    # VDDD rail, ntaps and NWell
+    # The ntaps sit well inside the NWell, so that their nBuLay stays inside the one that the deck derives
+    # from the NWell (NBL.a) and NW.e1 (0.62) holds.
+    rail_y = pmos_top + 0.80  # NBL.f, ntap nBuLay 0.5 from P+ Activ
+    vdd = canvas.rect("Metal1", (left, rail_y + 0.03, right, rail_y + 0.97), cell)
+    x = pmos_left + 0.70
+    while x + 1.0 <= pmos_right - 0.70 + 1e-6:
+        tap(canvas, "ntap1", x, rail_y, cell=cell)
+        x += 3.5
+    well_top = rail_y + 1.0 + 1.30
+    canvas.rect("NWell", (left, pmos_bottom - 0.62, right, well_top), cell)
+
+    # pSD over the PMOS row
+    canvas.rect("pSD", (pmos_left - 0.18, pmos_bottom - 0.40, pmos_right + 0.18, pmos_top + 0.40), cell)
+    return vss, vdd, well_top
+
+
 def ring(canvas, inner, width=0.30, pitch=0.5, psd=0.1, cell=None):
     """A ptap guard ring around the box inner, returning its outer box."""
     x1, y1, x2, y2 = inner
@@ -286,3 +327,49 @@ def pin(canvas, name, box, text_layer="Metal1.text", pin_layer="Metal1.pin"):
     """A port of the top cell, a pin shape over box and a label at its centre."""
     canvas.rect(pin_layer, box)
     label(canvas, name, box, text_layer)
+
+
+def rail_pin(canvas, name, rail, left):
+    """A port 1 um long near the left end of a horizontal rail."""
+    pin(canvas, name, (left + 0.1, rail[1], left + 1.1, rail[3]))
+
+
+# CLOSING STEPS
+def thick_oxide(canvas, box):
+    # The devices draw their own ThickGateOx, but the gate extensions, gate bars and taps need it too, so one
+    # region covers the whole cell.
+    canvas.rect("ThickGateOx", grow(box, 0.3))
+
+
+def to_origin(canvas):
+    bbox = canvas.top.bbox()
+    canvas.top.transform(db.Trans(-bbox.left, -bbox.bottom))
+
+
+# OPTIONS AND OUTPUT
+def read_sizes(options):
+    """The path of the sizes option and the sizes file that it names.
+
+    options are the script's globals, where klayout -rd name=value sets each name.
+    """
+    path = options.get("sizes", SIZES)
+    with open(path, "rb") as f:
+        return path, tomllib.load(f)
+
+
+def generator(name):
+    """A module of generators/, loaded by its path, since layout/bias.py bears the name of generators/bias.py."""
+    path = os.path.join(os.path.dirname(HERE), "generators", f"{name}.py")
+    spec = importlib.util.spec_from_file_location(f"{name}_generator", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def save(canvas, options, summary):
+    """Write the GDS to the out option, by default build/gds/TOP.gds, and print its area after summary."""
+    out = options.get("out", f"build/gds/{canvas.top.name}.gds")
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    canvas.write(out)
+    bbox = canvas.top.dbbox()
+    print(f"{summary}: {bbox.width():.3f} x {bbox.height():.3f} um = {bbox.width() * bbox.height():.1f} um2 -> {out}")

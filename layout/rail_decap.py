@@ -1,13 +1,10 @@
 """Layout of rail_decap from the device table of generators/bias.py."""
 
-import importlib.util
 import math
 import os
 import sys
-import tomllib
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
 
 COLUMNS = 2           # devices side by side in each bank
@@ -19,14 +16,6 @@ BAR_HEIGHT = 0.29
 BAR_TO_ACTIVE = 0.26  # gate bar's Metal1 to the strips, M1.b (0.21) and Cnt.e (0.14) with room
 SPINE_WIDTH = 0.60    # Metal2 spines of VSWH, VSWL and VSS
 SPINE_GAP = 1.50      # bank edge to a spine's centre
-
-
-def load_generator():
-    path = os.path.join(os.path.dirname(HERE), "generators", "bias.py")
-    spec = importlib.util.spec_from_file_location("bias_generator", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 # ROW OF ONE BANK
@@ -61,7 +50,7 @@ def bank_row(canvas, specs, x, y):
 
 # CELL
 def rail_decap_layout(sizes, top="rail_decap"):
-    generator = load_generator()
+    generator = draw.generator("bias")
     banks = {"VSWH": [], "VSWL": []}
     for spec in generator.rail_decap_devices(sizes):
         banks[spec.g].append(spec)
@@ -104,8 +93,7 @@ def rail_decap_layout(sizes, top="rail_decap"):
     # ptap buses across both banks, each tied to the VSS spine
     buses = []
     for tap_y in taps:
-        active = draw.tap(canvas, "ptap1", high_spine - 0.5, tap_y, w=low_spine - high_spine + 1.0, l=TAP_HEIGHT)
-        bus = (active[0] + 0.23, active[1] + 0.03, active[2] - 0.23, active[3] - 0.03)
+        bus = draw.tap_bus(canvas, "ptap1", high_spine - 0.5, low_spine + 0.5, tap_y, TAP_HEIGHT)
         buses.append(bus)
         draw.via(canvas, vss_x, draw.centre(bus)[1], "Metal1", "Metal2", pads={"Metal2": (SPINE_WIDTH, 0.29)})
     rect("Metal2", (vss_x - SPINE_WIDTH / 2, draw.centre(buses[0])[1], vss_x + SPINE_WIDTH / 2, draw.centre(buses[-1])[1]))
@@ -119,9 +107,7 @@ def rail_decap_layout(sizes, top="rail_decap"):
         low, high = draw.centre(bars[rail][0])[1], draw.centre(bars[rail][-1])[1]
         rect("Metal2", (spine - SPINE_WIDTH / 2, low, spine + SPINE_WIDTH / 2, high))
 
-    # The devices draw their own ThickGateOx, but the gate bars and taps need it too, so one region
-    # covers the whole cell.
-    rect("ThickGateOx", draw.grow((high_spine - 0.5, 0.0, low_spine + 0.5, taps[-1] + TAP_HEIGHT), 0.3))
+    draw.thick_oxide(canvas, (high_spine - 0.5, 0.0, low_spine + 0.5, taps[-1] + TAP_HEIGHT))
 
     # ports on the lowest gate bar of each rail and on the lowest ptap bus
     for rail, spine in (("VSWH", high_spine), ("VSWL", low_spine)):
@@ -130,25 +116,14 @@ def rail_decap_layout(sizes, top="rail_decap"):
     bus = buses[0]
     draw.pin(canvas, "VSS", (vss_x - 0.5, bus[1], vss_x + 0.5, bus[3]))
 
-    # lower left corner to the origin
-    bbox = canvas.top.bbox()
-    canvas.top.transform(draw.db.Trans(-bbox.left, -bbox.bottom))
+    draw.to_origin(canvas)
     return canvas
 
 
 def main():
     options = globals()  # klayout -rd name=value sets these
-    sizes_path = options.get("sizes", "design/dac8.sizes.toml")
-    out = options.get("out", "build/gds/rail_decap.gds")
-    with open(sizes_path, "rb") as f:
-        sizes = tomllib.load(f)
-    canvas = rail_decap_layout(sizes)
-
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    canvas.write(out)
-    bbox = canvas.top.dbbox()
-    print(f"rail_decap: from {sizes_path}: {bbox.width():.3f} x {bbox.height():.3f} um = "
-          f"{bbox.width() * bbox.height():.1f} um2 -> {out}")
+    sizes_path, sizes = draw.read_sizes(options)
+    draw.save(rail_decap_layout(sizes), options, f"rail_decap: from {sizes_path}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 
 import os
 import sys
-import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
@@ -20,11 +19,6 @@ METAL2_WIDTH = 0.29   # tail, gp and gn verticals, VBIAS and VCAS lines
 METAL3_WIDTH = 0.40   # VSWH and VSWL rails
 COLUMN_GAP = 0.60     # latch and driver columns
 ROW_GAP = 0.70        # between pieces, and between rails and device rows
-
-
-def load_sizes(path):
-    with open(path, "rb") as f:
-        return tomllib.load(f)
 
 
 # SOURCE PIECE
@@ -130,9 +124,6 @@ def latch_driver(canvas, sizes):
     pmos_top = max(p.active[3] for p in pmos)
     left, right = pmos_left - 0.62, pmos_right + 0.62
 
-    # pSD over the PMOS row
-    rect("pSD", (pmos_left - 0.18, pmos_bottom - 0.40, pmos_right + 0.18, pmos_top + 0.40))
-
     # shared signal strips
     for row, index in ((pmos, 0), (nmos, 1)):
         for c in range(len(COLUMNS) - 1):
@@ -210,23 +201,8 @@ def latch_driver(canvas, sizes):
     track_via(draw.centre(q_line)[0], "T5")
     track_line("T5", mfp1_x, mgnp_x)
 
-    # VSS rail and ptaps
-    vss = rect("Metal1", (left, 0.03, right, 0.97))
-    x = left + 0.2
-    while x + 1.0 <= right - 0.2 + 1e-6:
-        draw.tap(canvas, "ptap1", x, 0.0, cell=cell)
-        x += 3.0
-
-    # VDDD rail, ntaps and NWell
-    # The ntaps sit well inside the NWell, so that their nBuLay stays inside the one that the deck derives
-    # from the NWell (NBL.a) and NW.e1 (0.62) holds.
-    rail_y = pmos_top + 0.80  # NBL.f, ntap nBuLay 0.5 from P+ Activ
-    vdd = rect("Metal1", (left, rail_y + 0.03, right, rail_y + 0.97))
-    x = pmos_left + 0.70
-    while x + 1.0 <= pmos_right - 0.70 + 1e-6:
-        draw.tap(canvas, "ntap1", x, rail_y, cell=cell)
-        x += 3.5
-    rect("NWell", (left, pmos_bottom - 0.62, right, rail_y + 1.0 + 1.30))
+    # rails, taps, NWell and pSD
+    vss, vdd, well_top = draw.supply_rails(canvas, left, right, pmos_left, pmos_right, pmos_bottom, pmos_top, cell)
 
     # supply strips to the rails
     for c, (pmos_nets, nmos_nets, _) in enumerate(COLUMNS):
@@ -252,7 +228,7 @@ def latch_driver(canvas, sizes):
     for x in (gp_x, gn_x):
         draw.via(canvas, x, via_y, "Metal1", "Metal2", pads={"Metal1": (0.21, 0.29)}, cell=cell)
 
-    info = {"left": left, "right": right, "vss": vss, "vdd": vdd, "top": rail_y + 1.0 + 1.30,
+    info = {"left": left, "right": right, "vss": vss, "vdd": vdd, "top": well_top,
             "clk": clk_pad, "d": d_pad, "vswh": pmos[6].strips[0], "vswl": nmos[6].strips[0],
             "vswh_y": vswh_y, "vswl_y": vswl_y, "gp": (gp_x, via_y), "gn": (gn_x, via_y)}
     return cell, info
@@ -368,9 +344,7 @@ def current_cell(sizes, n=1, top="unit_cell"):
     # guard ring to the VSS rail
     rect("Metal1", (guard[0], guard[3] - 0.1, guard[0] + RING_WIDTH, vss[1] + 0.1))
 
-    # The devices draw their own ThickGateOx, but the gate extensions and taps need it too, so one region
-    # covers the whole cell.
-    rect("ThickGateOx", draw.grow((x_min, guard[1], x_max, switch_y + switch["top"]), 0.3))
+    draw.thick_oxide(canvas, (x_min, guard[1], x_max, switch_y + switch["top"]))
 
     # ports
     draw.pin(canvas, "IOUTP", shift(switch["ioutp"], 0, switch_y))
@@ -379,29 +353,21 @@ def current_cell(sizes, n=1, top="unit_cell"):
     draw.pin(canvas, "CLK", shift(switch["clk"], 0, switch_y))
     draw.pin(canvas, "VSWH", shift(switch["vswh"], 0, switch_y))
     draw.pin(canvas, "VSWL", shift(switch["vswl"], 0, switch_y))
-    draw.pin(canvas, "VDDD", (x_min + 0.1, vdd[1], x_min + 1.1, vdd[3]))
-    draw.pin(canvas, "VSS", (x_min + 0.1, vss[1], x_min + 1.1, vss[3]))
+    draw.rail_pin(canvas, "VDDD", vdd, x_min)
+    draw.rail_pin(canvas, "VSS", vss, x_min)
 
-    # lower left corner to the origin
-    bbox = canvas.top.bbox()
-    canvas.top.transform(draw.db.Trans(-bbox.left, -bbox.bottom))
+    draw.to_origin(canvas)
     return canvas
 
 
 def main():
     options = globals()  # klayout -rd name=value sets these
-    sizes_path = options.get("sizes", "design/dac8.sizes.toml")
+    sizes_path, sizes = draw.read_sizes(options)
     n = int(options.get("n", 1))
     top = options.get("top", "unit_cell" if n == 1 else f"cell_{n}u")
-    out = options.get("out", f"build/gds/{top}.gds")
-    sizes = load_sizes(sizes_path)
     canvas = current_cell(sizes, n, top)
-
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    canvas.write(out)
-    bbox = canvas.top.dbbox()
-    print(f"{top}: n={n}, W_u={sizes['unit']['w_um']} L_u={sizes['unit']['l_um']} from {sizes_path}: "
-          f"{bbox.width():.3f} x {bbox.height():.3f} um = {bbox.width() * bbox.height():.1f} um2 -> {out}")
+    unit = sizes["unit"]
+    draw.save(canvas, options, f"{top}: n={n}, W_u={unit['w_um']} L_u={unit['l_um']} from {sizes_path}")
 
 
 if __name__ == "__main__":

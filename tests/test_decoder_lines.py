@@ -1,3 +1,4 @@
+import importlib.util
 import subprocess
 import tomllib
 from pathlib import Path
@@ -6,11 +7,23 @@ import pytest
 
 from similar_cells import segmentation, spice
 
+from decks import KIT, operating_point
+
 ROOT = Path(__file__).resolve().parent.parent
 PYTHON = ROOT / ".venv-hdl21/bin/python"
 GENERATOR = ROOT / "generators/decoder.py"
-KIT = "ihp-sg13g2"
 SUPPLIES = {"VDDD", "VSS"}
+
+
+def load_reader():
+    # the layout's own reader, by path, since layout/ is no package
+    spec = importlib.util.spec_from_file_location("subcircuit", ROOT / "layout/subcircuit.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+subcircuit = load_reader()
 
 
 @pytest.fixture(scope="module")
@@ -23,34 +36,9 @@ def netlists(tmp_path_factory):
     return out
 
 
-def subcircuit(path, cell):
-    """Ports and device lines (name and nodes) of one subcircuit, with continuation lines joined."""
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        if not raw.strip() or raw.startswith("*"):
-            continue
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    ports, devices, inside = None, [], False
-    for line in lines:
-        words = line.split()
-        if words[0].upper() == ".SUBCKT":
-            inside = words[1] == cell
-            if inside:
-                ports = words[2:]
-        elif words[0].upper() == ".ENDS":
-            inside = False
-        elif inside:
-            devices.append(words)
-    assert ports is not None, f"{path} has no subcircuit {cell}"
-    return ports, devices
-
-
 def output_ports(path, cell):
     """Ports that a transistor drives on its drain or source, other than the supplies."""
-    ports, devices = subcircuit(path, cell)
+    ports, devices = subcircuit.read(path, cell)
     driven = {node for words in devices for node in (words[1], words[3])}
     return [port for port in ports if port in driven and port not in SUPPLIES]
 
@@ -83,7 +71,7 @@ def test_output_ports_of_an_inverter(tmp_path):
 def test_output_ports_of_a_missing_cell(tmp_path):
     path = tmp_path / "inverter.spice"
     path.write_text(INVERTER)
-    with pytest.raises(AssertionError, match="has no subcircuit row_decoder"):
+    with pytest.raises(ValueError, match="has no subcircuit row_decoder"):
         output_ports(path, "row_decoder")
 
 
@@ -114,20 +102,15 @@ def test_committed_decoders_have_the_same_outputs(netlists):
 
 def truth_table_deck(netlist, corner):
     """One local_gate for each of the 8 inputs, solved in one operating point."""
-    ports, _ = subcircuit(netlist, "local_gate")
-    conditions = spice.CORNERS[corner]
-    lines = [f"* local_gate truth table at {corner}", spice.header(KIT, conditions["process"], conditions["temp"]),
-             f".include {netlist}", f"vdd VDDD 0 {conditions['vdd']}"]
+    ports, _ = subcircuit.read(netlist, "local_gate")
+    elements = [f".include {netlist}", f"vdd VDDD 0 {spice.CORNERS[corner]['vdd']}"]
     for k in range(8):
         levels = {"ROW_NEXT": k >> 2 & 1, "ROW": k >> 1 & 1, "COLUMN": k & 1}
         nodes = {name: "VDDD" if level else "0" for name, level in levels.items()}
         nodes.update(ON=f"on{k}", VDDD="VDDD", VSS="0")
-        lines.append(f"x{k} " + " ".join(nodes[port] for port in ports) + " local_gate")
-    lines += [".control", "op"]
-    lines += [f"let level{k} = v(on{k})/v(VDDD)" for k in range(8)]
-    lines += [f"print level{k}" for k in range(8)]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        elements.append(f"x{k} " + " ".join(nodes[port] for port in ports) + " local_gate")
+    results = {f"level{k}": f"v(on{k})/v(VDDD)" for k in range(8)}
+    return operating_point(f"local_gate truth table at {corner}", corner, elements, results)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])

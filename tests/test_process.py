@@ -8,8 +8,9 @@ import pytest
 from similar_cells import process, sizing, spice
 from similar_cells.kit import SizingError
 
+from decks import KIT, operating_point
+
 ROOT = Path(__file__).resolve().parent.parent
-KIT = "ihp-sg13g2"
 TOOL = Path(sys.executable).with_name("similar-cells")
 
 VT = 0.6         # V
@@ -93,17 +94,12 @@ def test_gm_id_of_sized_unit_against_operating_point(corner, tmp_path):
     # The kit model's own gm and ids at the unit's operating point, diode-connected at I_u
     sizes = tomllib.loads((ROOT / "design/dac8.sizes.toml").read_text())
     unit = sizes["unit"]
-    setting = spice.CORNERS[corner]
-    deck = "\n".join([
-        "* unit operating point",
-        spice.header(KIT, setting["process"], setting["temp"]),
+    deck = operating_point("unit operating point", corner, [
         f"iref 0 gate {unit['i_ua']}u",
         f"vdrain drain 0 {process.SWEEP_VDS_V}",
         f"xunit drain gate 0 0 sg13_hv_nmos w={unit['w_um']}u l={unit['l_um']}u",
         f"xmirror gate gate 0 0 sg13_hv_nmos w={unit['w_um']}u l={unit['l_um']}u",
-        ".control", "op",
-        "let gm_id = @n.xunit.nsg13_hv_nmos[gm] / @n.xunit.nsg13_hv_nmos[ids]",
-        "print gm_id", ".endc", ".end", ""])
+    ], {"gm_id": "@n.xunit.nsg13_hv_nmos[gm] / @n.xunit.nsg13_hv_nmos[ids]"})
     simulated = spice.run(KIT, deck, tmp_path)["gm_id"]
 
     data = process.load(ROOT / "design/process.toml")
@@ -117,13 +113,10 @@ def test_square_law_gate_voltage_against_operating_point(corner, tmp_path):
     # V_T + overdrive from the fitted square law against the diode's simulated V_GS at I_u
     sizes = tomllib.loads((ROOT / "design/dac8.sizes.toml").read_text())
     unit = sizes["unit"]
-    setting = spice.CORNERS[corner]
-    deck = "\n".join([
-        "* unit gate voltage",
-        spice.header(KIT, setting["process"], setting["temp"]),
+    deck = operating_point("unit gate voltage", corner, [
         f"iref 0 gate {unit['i_ua']}u",
         f"xdiode gate gate 0 0 sg13_hv_nmos w={unit['w_um']}u l={unit['l_um']}u",
-        ".control", "op", "let vgs = v(gate)", "print vgs", ".endc", ".end", ""])
+    ], {"vgs": "v(gate)"})
     simulated = spice.run(KIT, deck, tmp_path)["vgs"]
 
     table = sizing.Process(process.load(ROOT / "design/process.toml"), "sg13_hv_nmos", corner)
