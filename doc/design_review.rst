@@ -36,7 +36,7 @@ The plan of the project was reviewed once before any design work. Every fault be
      - high
      - The CI budget did not close.
      - The dynamic benches are budgeted at three corners, and the static and dynamic lines are timed before the top is integrated.
-     - doc/timing.rst times the static sweep and the 64-sample transient on a stand-in of the whole converter at schematic level and corrects the budget from them. doc/unit_cell.rst records the time of each sign-off check. The lines of the extracted converter remain estimates until its top exists.
+     - Open. doc/timing.rst times the static sweep and the 64-sample transient on a stand-in of the whole converter at schematic level. The corrected budget comes to about 97 minutes on 2 cores against the 60 allowed, mostly from 32 static runs of about 4 minutes each. The sweep also converges through the decoders only with KLU and a shunt. The static bench has to be planned again before the top is integrated. doc/unit_cell.rst records the time of each sign-off check.
    * - R6
      - medium
      - With the gate held at a fixed voltage, halving L raised σ/I by only √2, so the planted fault was often missed.
