@@ -3,14 +3,15 @@
 import argparse
 import math
 import os
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from similar_cells import netlist, spice  # noqa: E402
+
 SIZES = ROOT / "design/dac8.sizes.toml"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = ["vbias", "vcas", "vswh", "vswl", "i_unit", "i_vdda", "i_vddd", "vbias_plain", "decap_vswh_pf", "decap_vswl_pf"]
 BLOCK = "xbias"  # the bias block's instance in benches/bias.sp
 
@@ -42,9 +43,7 @@ def read_sizes(path, corner):
 
 def printed_values(log):
     """The last 'name = number' line of each name that the deck prints."""
-    found = {}
-    for name, value in re.findall(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", log):
-        found[name.lower()] = float(value)
+    found = spice.values(log)
     missing = [name for name in PRINTED if name not in found]
     if missing:
         raise BadRun(f"the run log has no {', '.join(missing)}")
@@ -75,25 +74,18 @@ def device_currents(log):
     return currents
 
 
-def block_devices(netlist):
+def block_devices(path):
     """Drain and source nets of each device of subcircuit bias, by lower-case instance name."""
-    lines, inside, devices = [], False, {}
-    for line in netlist.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == "bias"
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("x") and len(words) >= 5:
-            devices[head] = {words[1].upper(), words[3].upper()}
+    try:
+        _, lines = netlist.read(path, "bias")
+    except FileNotFoundError:
+        raise BadRun(f"netlist {path} not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise BadRun(f"netlist {path} can't be read: {error}") from None
+    except ValueError:
+        lines = []
+    devices = {words[0].lower(): {words[1].upper(), words[3].upper()} for words in lines
+               if words[0].lower().startswith("x") and len(words) >= 5}
     if not devices:
         raise BadRun("the netlist has no devices in subcircuit bias")
     return devices
@@ -170,7 +162,7 @@ def main(argv=None):
         wanted = read_sizes(args.sizes, args.corner)
         log = read_text(Path(args.run) / "run.log", "run log")
         values = printed_values(log)
-        devices = block_devices(read_text(Path(args.run) / "cells.spice", "netlist"))
+        devices = block_devices(Path(args.run) / "cells.spice")
         result = figures(values, device_currents(log), devices, wanted)
     except BadRun as error:
         print(f"bias_post: error: {error}", file=sys.stderr)

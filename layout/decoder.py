@@ -9,8 +9,9 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import draw  # noqa: E402
-import subcircuit  # noqa: E402
+from similar_cells import netlist  # noqa: E402
 
 KINDS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 SUPPLIES = ("VDDD", "VSS")
@@ -42,7 +43,7 @@ def micrometres(text):
 
 def read_schematic(path, cell):
     """The ports of cell and its devices in order."""
-    ports, lines = subcircuit.read(path, cell)
+    ports, lines = netlist.read(path, cell)
     devices = []
     for words in lines:
         name, drain, gate, source, _, model = words[:6]

@@ -1,11 +1,10 @@
-import importlib.util
 import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from similar_cells import segmentation, spice
+from similar_cells import netlist, segmentation, spice
 
 from decks import KIT, operating_point
 
@@ -13,17 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 PYTHON = ROOT / ".venv-hdl21/bin/python"
 GENERATOR = ROOT / "generators/decoder.py"
 SUPPLIES = {"VDDD", "VSS"}
-
-
-def load_reader():
-    # the layout's own reader, by path, since layout/ is no package
-    spec = importlib.util.spec_from_file_location("subcircuit", ROOT / "layout/subcircuit.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-subcircuit = load_reader()
 
 
 @pytest.fixture(scope="module")
@@ -38,7 +26,7 @@ def netlists(tmp_path_factory):
 
 def output_ports(path, cell):
     """Ports that a transistor drives on its drain or source, other than the supplies."""
-    ports, devices = subcircuit.read(path, cell)
+    ports, devices = netlist.read(path, cell)
     driven = {node for words in devices for node in (words[1], words[3])}
     return [port for port in ports if port in driven and port not in SUPPLIES]
 
@@ -100,10 +88,10 @@ def test_committed_decoders_have_the_same_outputs(netlists):
 
 # LOCAL GATE
 
-def truth_table_deck(netlist, corner):
+def truth_table_deck(path, corner):
     """One local_gate for each of the 8 inputs, solved in one operating point."""
-    ports, _ = subcircuit.read(netlist, "local_gate")
-    elements = [f".include {netlist}", f"vdd VDDD 0 {spice.CORNERS[corner]['vdd']}"]
+    ports, _ = netlist.read(path, "local_gate")
+    elements = [f".include {path}", f"vdd VDDD 0 {spice.CORNERS[corner]['vdd']}"]
     for k in range(8):
         levels = {"ROW_NEXT": k >> 2 & 1, "ROW": k >> 1 & 1, "COLUMN": k & 1}
         nodes = {name: "VDDD" if level else "0" for name, level in levels.items()}

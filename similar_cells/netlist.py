@@ -1,7 +1,4 @@
-"""Reading of one subcircuit of a SPICE netlist.
-
-The module imports no KLayout, so that the tests share it with layout/decoder.py.
-"""
+"""Reading of one subcircuit of a SPICE netlist, shared by the layout scripts, the bench scripts and the tests."""
 
 from pathlib import Path
 
