@@ -52,23 +52,19 @@ def printed_values(log):
 
 def device_currents(log):
     """Drain currents of the bias block's devices from 'show all : ids', by instance name."""
-    currents, names = {}, []
-    for line in log.splitlines():
-        words = line.split()
-        if words[:1] == ["device"]:
-            names = words[1:]
-        elif words[:1] == ["ids"] and names:
-            if len(words) - 1 != len(names):
-                raise BadRun(f"a row of ids does not match its devices: {line.strip()}")
-            for name, value in zip(names, words[1:]):
-                # The kit's transistors are OSDI instances, named n.PATH.
-                parts = name.split(".")
-                if len(parts) > 2 and parts[0] == "n" and parts[1] == BLOCK:
-                    try:
-                        currents[parts[2]] = abs(float(value))
-                    except ValueError:
-                        raise BadRun(f"the current of {name} reads {value}") from None
-            names = []
+    try:
+        table = spice.shown(log, "ids")
+    except ValueError as error:
+        raise BadRun(str(error)) from None
+    currents = {}
+    for name, value in table.items():
+        # The kit's transistors are OSDI instances, named n.PATH.
+        parts = name.split(".")
+        if len(parts) > 2 and parts[0] == "n" and parts[1] == BLOCK:
+            try:
+                currents[parts[2]] = abs(float(value))
+            except ValueError:
+                raise BadRun(f"the current of {name} reads {value}") from None
     if not currents:
         raise BadRun(f"the run log shows no drain current of {BLOCK}")
     return currents

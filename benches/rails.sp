@@ -1,5 +1,6 @@
 a 0 to 255 step on the switch rails at 200 MHz, ss and 3.0 V
 .include $ROOT/build/netlists/sizes.spice
+.csparam i_target={i_u}
 
 * SUPPLIES AND REFERENCE
 * The cells have a VDDD source of their own, so that vddd reads the bias block alone.
@@ -108,6 +109,13 @@ let vswl_quiet = low[quiet]
 let vswh_error_mv = 1000*abs(high[edge] - vswh_quiet)
 let vswl_error_mv = 1000*abs(low[edge] - vswl_quiet)
 print vswh_quiet vswl_quiet vswh_error_mv vswl_error_mv
+
+* the step itself, IOUTP from before the switching edge to the next falling edge against 255 I_u
+let ioutp = -i(voutp)
+let ioutp_before_ua = 1e6*ioutp[quiet]
+let ioutp_after_ua = 1e6*ioutp[edge]
+let step_current_error_pct = 100*abs(ioutp[edge] - ioutp[quiet] - 255*i_target)/(255*i_target)
+print ioutp_before_ua ioutp_after_ua step_current_error_pct
 
 * largest excursion of each rail after the switching edge
 let vswh_peak_mv = 1000*(vswh_quiet - vecmin(high))

@@ -5,11 +5,13 @@ unit_cell steering at 200 MHz
 ibias 0 VBIAS {64*i_u}
 xdiode VBIAS VBIAS 0 0 sg13_hv_nmos w={w_u} l={l_u} m=64 mm_ok=0
 
-* BIAS AND SUPPLY
-vcas VCAS 0 {vcas}
-vswh VSWH 0 {vswh}
-vswl VSWL 0 {vswl}
+* BIAS BLOCK AND RAILS
+* As in the unit bench, the block's own gate line ends on GATEREF.
+vdda VDDA 0 {vdd}
 vddd VDDD 0 {vdd}
+iref 0 IREF {4*i_u}
+xbias IREF GATEREF VCAS VSWH VSWL VDDA VDDD 0 bias
+xdecap VSWH VSWL 0 rail_decap
 
 * CLOCK AND DATA
 * CLK rises at 2.5 ns and every 5 ns after. D toggles 0.3 ns after each rising edge,
@@ -30,6 +32,12 @@ linearize
 let ip = -i(voutp)
 let in = -i(voutn)
 
+* quiet rails, just before the first rising edge
+let quiet = floor(2.4n/5p + 0.5)
+let vswh_quiet = v(VSWH)[quiet]
+let vswl_quiet = v(VSWL)[quiet]
+print vswh_quiet vswl_quiet
+
 let steer_error_pct = 0
 let hold_error_pct = 0
 let gate_high_error_mv = 0
@@ -45,8 +53,8 @@ while k <= 8
   let steer_error_pct = max(steer_error_pct, 100*abs(wrong)/(ip[n] + in[n]))
   let gate_high = d_latched*v(xdut.gp)[n] + (1 - d_latched)*v(xdut.gn)[n]
   let gate_low = d_latched*v(xdut.gn)[n] + (1 - d_latched)*v(xdut.gp)[n]
-  let gate_high_error_mv = max(gate_high_error_mv, 1000*abs(gate_high - v(VSWH)[n]))
-  let gate_low_error_mv = max(gate_low_error_mv, 1000*abs(gate_low - v(VSWL)[n]))
+  let gate_high_error_mv = max(gate_high_error_mv, 1000*abs(gate_high - vswh_quiet))
+  let gate_low_error_mv = max(gate_low_error_mv, 1000*abs(gate_low - vswl_quiet))
 
   * held state, after D has changed and just before the next falling edge
   let n = floor((k*5n + 4.9n)/5p + 0.5)
@@ -60,9 +68,9 @@ end
 print steer_error_pct
 * bound 1 % of I_u, the latch holds while CLK is high
 print hold_error_pct
-* bound 50 mV, the rail tolerance of the plan (R4)
+* bound 50 mV against the quiet rail, the rail tolerance of the plan (R4)
 print gate_high_error_mv
-* bound 50 mV, the rail tolerance of the plan (R4)
+* bound 50 mV against the quiet rail, the rail tolerance of the plan (R4)
 print gate_low_error_mv
 .endc
 .end

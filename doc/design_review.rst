@@ -21,7 +21,7 @@ The plan of the project was reviewed once before any design work. Every fault be
      - high
      - unit_cell ran its cascode and switch at a quarter of a unary cell's current density, so the switch low level and the impedance proved there did not hold in the array.
      - A cell of n units is an exact n-fold copy of the LSB slice, with n sources, n cascode fingers and n switch fingers.
-     - cell_2u and cell_4u come from the same generator and layout script as unit_cell, and sign off in signoff/dac8.toml. The project's rows cell4_current, cell4_source_drain and cell4_tail hold the 4-unit cell's current per unit and bias points to unit_cell's at every corner. A copy of cell_4u cut to one switch pair moved the tail by 100 to 150 mV against the 20 mV bound (doc/cells.rst).
+     - cell_2u and cell_4u come from the same generator and layout script as unit_cell, and sign off in signoff/dac8.toml. The project's rows cell4_current, cell4_source_drain and cell4_tail hold the 4-unit cell's current per unit and bias points to unit_cell's at every corner, and cell4_unit_current and cell4_saturation hold its current per unit to I_u and its stack in saturation, as unit_current and unit_saturation do for unit_cell. A copy of cell_4u cut to one switch pair moved the tail by 100 to 150 mV against the 20 mV bound (doc/cells.rst).
    * - R3
      - medium
      - The analog current counted the output currents and IREF twice.
@@ -31,7 +31,7 @@ The plan of the project was reviewed once before any design work. Every fault be
      - medium
      - VSWH from a 31.4 µA bias branch sagged by about 0.2 V after a 0 to 255 step.
      - VSWH and VSWL come from low-impedance followers on VDDD with at least 10 pF of decoupling.
-     - The bias block drives VSWH and VSWL from pmos source followers on VDDD with a pull-up of about 1 mA each, and rail_decap holds about 54 pF on each rail. The project's rows rails_vswh and rails_vswl hold both rails within 50 mV by the next falling edge after a 0 to 255 step of all 65 cells at ss and 3.0 V, and rail_decoupling holds the decoupling to the tool's figure (doc/bias.rst).
+     - The bias block drives VSWH and VSWL from pmos source followers on VDDD with a pull-up of about 1 mA each, and rail_decap holds about 54 pF on each rail. The project's rows rails_vswh and rails_vswl hold both rails within 50 mV by the next falling edge after a 0 to 255 step of all 65 cells at ss and 3.0 V, rails_step proves that the step took place, and rail_decoupling holds the decoupling to the tool's figure (doc/bias.rst).
    * - R5
      - high
      - The CI budget did not close.

@@ -72,3 +72,20 @@ def table(path):
     if not rows:
         raise SizingError(f"{path} is empty")
     return rows
+
+
+def shown(text, quantity):
+    """One quantity from the tables of ngspice's 'show', as printed, by device name.
+
+    ngspice cuts names to 21 characters, so a long instance path reaches the caller cut."""
+    found, names = {}, []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["device"]:
+            names = words[1:]
+        elif words[:1] == [quantity] and names:
+            if len(words) - 1 != len(names):
+                raise ValueError(f"a row of {quantity} does not match its devices: {line.strip()}")
+            found.update(zip(names, words[1:]))
+            names = []
+    return found
