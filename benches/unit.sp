@@ -11,7 +11,7 @@ xdiode VBIAS VBIAS 0 0 sg13_hv_nmos w={w_u} l={l_u} m=64 mm_ok=0
 * BIAS BLOCK
 * The block gives VCAS, VSWH and VSWL at the corner. Its own gate line ends on GATEREF, so that
 * the unit source keeps the diode's gate line above (R6). rail_decap is left out: it is open at DC,
-* and its 560 extracted devices would double the time of each of the bench's 360 runs in CI.
+* and its 560 extracted devices would more than double the time of each of the bench's 360 runs in CI.
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vdd}
 iref 0 IREF {4*i_u}

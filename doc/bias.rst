@@ -202,6 +202,10 @@ The bias bench (benches/bias.sp) holds the extracted bias, rail_decap and unit_c
 
 The rails bench (benches/rails.sp) drives the 65 switch pairs of the converter (63 cell_4u, one cell_2u and one unit_cell) from bias and rail_decap at ss and 3.0 V. D steps from 0 to 1 just after a rising edge of the 200 MHz clock, every cell switches at the next falling edge, and the bench reads each rail at the falling edge after that against its value before the step. The outputs sit at {vdd} − 0.5 V.
 
+The rail rows alone would pass if the cells never switched, or switched before the sample of the quiet rails at 2.9 ns. The row rails_step therefore takes the IOUTP current at the judging edge less its current at 2.9 ns, and holds that step within 1 % of 255 I_u.
+
+The unit, switching and cell4 benches also take VCAS, VSWH and VSWL from an instance of bias fed with 4 I_u at IREF, so the cell rows hold at the levels in the table below (doc/unit_cell.rst and doc/cells.rst).
+
 .. list-table:: Rows of the bias block and the rails
    :header-rows: 1
 
@@ -255,8 +259,13 @@ The rails bench (benches/rails.sp) drives the 65 switch pairs of the converter (
      -
      - 12.56
      -
+   * - rails_step, IOUTP step against 255 I_u (%)
+     - ≤ 1
+     -
+     - 0.012
+     -
 
-These values come from ``signoff run build/scratch/bias.toml --only drc,lvs,pex,spec,rebuilt`` on the extracted cells, in the work tree of commit 041e3e1 with the files of these cells added. The scratch configuration includes signoff/dac8.limits.toml and adds the current cells, these cells, their benches and rows. Its converter rows fail there, because the static bench does not exist yet.
+These values come from ``signoff run build/scratch/bias.toml --only drc,lvs,pex,spec,rebuilt`` on the extracted cells, in the work tree of commit 041e3e1 with the files of these cells added, except rails_step, which comes from the record run of doc/unit_cell.rst. The record run gave the same values for the other rows to the digits shown. The scratch configuration includes signoff/dac8.limits.toml and adds the current cells, these cells, their benches and rows. Its converter rows fail there, because the static bench does not exist yet.
 
 A whole ``signoff run signoff/dac8.toml`` in the same work tree, with the decoders of the same date, gave the same values. It ended SIGNOFF OPEN, with only the converter rows of signoff/pending failing.
 
@@ -284,7 +293,7 @@ A whole ``signoff run signoff/dac8.toml`` in the same work tree, with the decode
      - 2.7262 (2.719)
      - 2.1861 (2.196)
 
-The rails bench also reports the currents of the step at ss. The switch array drew 0.96 pC from VSWH and returned 1.01 pC to VSWL over the period after the step, 192 µA and 201 µA on average. The tool's linear model predicts 1.35 pC and 1.16 pC for the same step, so the decoupling sized from it is conservative. Over that period the bias block drew 2,094 µA from VDDD (2,087 µA before the step) and the cells' latches 799 µA. The rails moved by at most 13.6 mV (VSWH) and 14.4 mV (VSWL).
+The rails bench also reports the currents of the step at ss. In the record run IOUTP carried 0.001 µA before the step and 2,000.23 µA at the judging edge, against 255 I_u = 2,000.0 µA. The switch array drew 0.96 pC from VSWH and returned 1.01 pC to VSWL over the period after the step, 192 µA and 201 µA on average. The tool's linear model predicts 1.35 pC and 1.16 pC for the same step, so the decoupling sized from it is conservative. Over that period the bias block drew 2,094 µA from VDDD (2,087 µA before the step) and the cells' latches 799 µA. The rails moved by at most 13.6 mV (VSWH) and 14.4 mV (VSWL).
 
 Open points
 -----------

@@ -58,11 +58,12 @@ The latch and driver set the width of unit_cell and cell_2u, and the four source
 Rows of the 4-unit cell
 -----------------------
 
-benches/cell4.sp holds unit_cell and cell_4u side by side on the bias nodes of the unit bench. The gate line comes from a diode of 64 unit devices (mm_ok = 0) fed with 64 I_u, D is high, CLK is low, and each cell's on output sits at VDDA − 0.5 V on its own source. The bench steps the on output of cell_4u by ±25 mV.
+benches/cell4.sp holds unit_cell and cell_4u side by side. The gate line comes from a diode of 64 unit devices (mm_ok = 0) fed with 64 I_u, as in the unit bench. VCAS, VSWH and VSWL come from an instance of the bias block, fed with 4 I_u at IREF from a bench source, with rail_decap on the rails, so each corner runs at the levels that the block gives there. D is high, CLK is low, and each cell's on output sits at VDDA − 0.5 V on its own source.
 
-- z_lsb_mohm is four times the dV/dI of cell_4u, because the four units share the output.
-- current_error_pct compares the current of cell_4u per unit with that of unit_cell.
+- z_lsb_mohm is four times the small-signal impedance of cell_4u's on output at 1 Hz, because the four units share the output.
+- current_error_pct compares the current of cell_4u per unit with that of unit_cell, and i_u_error_pct compares it with I_u of the sizes file.
 - source_drain_error_mv is the worst of the four source drains src0 to src3 against src of unit_cell, and tail_error_mv compares the two tails.
+- saturation_margin_v is the least V_DS less the model's V_DSsat over the four unit sources, the four cascodes and the four on switches of cell_4u. benches/saturation_post.py picks the devices from the extracted netlist by their nets (gate on VBIAS, gate on VCAS, a diffusion on IOUTP) and reads vds and vdss of each from the run. It fails unless it finds four of each.
 
 .. list-table:: cell_4u rows
    :header-rows: 1
@@ -74,29 +75,39 @@ benches/cell4.sp holds unit_cell and cell_4u side by side on the bias nodes of t
      - ff
    * - cell4_z_lsb, impedance per LSB (MΩ, R8)
      - ≥ 16
-     - 16,110
-     - 14,386
-     - 15,723
+     - 16,118
+     - 15,131
+     - 13,830
+   * - cell4_unit_current, current per unit against I_u (%)
+     - ≤ 1
+     - 0.096
+     - 0.110
+     - 0.087
+   * - cell4_saturation, least saturation margin (V)
+     - ≥ 0.1
+     - 0.537
+     - 0.268
+     - 0.607
    * - cell4_current, current per unit against unit_cell (%)
      - ≤ 0.5
-     - 2.6e-8
-     - 7.1e-8
-     - 4.5e-8
+     - 3.5e-13
+     - 3.5e-13
+     - 2.1e-12
    * - cell4_source_drain, worst source drain against unit_cell (mV)
      - ≤ 20
-     - 2.6e-5
-     - 6.3e-5
-     - 1.4e-5
+     - 2.2e-13
+     - 8.7e-12
+     - 4.4e-13
    * - cell4_tail, tail against unit_cell (mV)
      - ≤ 20
-     - 9.1e-4
-     - 2.3e-3
-     - 4.7e-4
+     - 3.8e-11
+     - 2.9e-10
+     - 1.7e-11
 
-These values come from ``signoff run build/scratch/cells.toml --only drc,lvs,pex,spec,rebuilt`` on the extracted cells, in the work tree of commit 8d7f1d2 with the files of these cells added. Its sizes file gives VCAS = 2.053 V, VSWH = 2.84 V and VSWL = 1.779 V. The scratch configuration includes signoff/dac8.limits.toml and adds the three cells, the unit and cell4 benches and these rows. Its converter rows fail there, because the static bench does not exist yet.
+These values come from the record run of doc/unit_cell.rst, on the extracted cells. The corners are plain, without mismatch, so the two cells differ only by their wiring, and they agree to the solver's precision. The saturation margins of cell_4u equal those of unit_cell to the microvolt, and the least of them is the cascode's at ss (doc/unit_cell.rst gives all three).
 
-The corners are plain, without mismatch, so the two cells differ only by their wiring. The impedance per LSB equals the impedance of unit_cell at each corner to within 0.02 %. With the default tolerances of ngspice the ±25 mV step agreed with a run at reltol = 1e-6 to within 0.02 %.
+The rows catch the failure of R2. We cut a copy of the cell_4u schematic to one switch pair of unit width for all four units and ran the bench with ``signoff sim --schematic``, on commit 8d7f1d2 with bench sources for VCAS, VSWH and VSWL. The tail then sat 126 mV, 150 mV and 100 mV away from unit_cell's at tt, ss and ff, and the source drains 2.7 mV to 4.1 mV away. The current per unit moved by less than 0.005 %, so the tail row is the one that catches it.
 
-The rows catch the failure of R2. We cut a copy of the cell_4u schematic to one switch pair of unit width for all four units and ran the bench with ``signoff sim --schematic``. The tail then sat 126 mV, 150 mV and 100 mV away from unit_cell's at tt, ss and ff, and the source drains 2.7 mV to 4.1 mV away. The current per unit moved by less than 0.005 %, so the tail row is the one that catches it.
+The rows cell4_unit_current and cell4_saturation catch a stack that has left saturation, which the impedance row does not. The fault cascode_gate_low (tests/faults/cascode_gate_low.patch) moves the cells' cascode gate from VCAS to 1.3 V. In ``signoff sim`` of the cell4 bench on a patched copy of commit 29e5cf0, cell_4u then read 5.93 % under I_u and a margin of −0.093 V at ss, while its impedance per LSB still read 405 MΩ, far above the 16 MΩ bound. tests/test_cascode_gate_fault.py repeats this on the schematic, and the [[fault]] entries of signoff/dac8.toml on the extracted cells.
 
 cell_2u has DRC, LVS, extraction and its rebuilt comparison, but no bench of its own.

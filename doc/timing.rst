@@ -221,3 +221,54 @@ Set-up is not timed. The layouts, DRC, LVS and extraction are timed on the nine 
 - The fault run rebuilds and extracts the cells. Once the converter is drawn it rebuilds that too, which the 3 minutes do not hold.
 
 The budget does not close. The stand-in gives 97 minutes against 60, and we expect about 111 on the extracted dac8. The static bench's 30 Monte Carlo runs alone take 63 minutes on the stand-in, more than the whole allowance.
+
+Cell benches on the bias block
+------------------------------
+
+Since commit 29e5cf0 the unit, switching and cell4 benches take their lines from the extracted bias block, whose 333 devices (and the 560 of rail_decap in the switching and cell4 benches) outnumber the cell's own. We ran ``.ci/run`` on a clean clone of that commit under ``taskset -c 0,1``, so that it had two cores. It passed in 34.3 minutes. The spec and fault lines below are the sums of single runs from the times of their run folders, as above.
+
+.. list-table:: CI of commit 29e5cf0 on 2 cores
+   :header-rows: 1
+
+   * - line
+     - measured
+     - before
+   * - set-up, sizing, prediction check, netlists and layouts
+     - 74 s together
+     - not timed
+   * - pytest, 293 tests
+     - 231 s. The cascode gate test took 136 s in a run of its own on 8 cores
+     - about 20 s
+   * - DRC, LVS and extraction, nine cells
+     - 73 s
+     - 44.3 s on 8 cores
+   * - unit bench, 183 runs
+     - 561 s, about 3 s a run
+     - about 0.4 s a run (our trial)
+   * - switching bench, 3 runs
+     - 514 s
+     - 4.4 s a run with bench sources for the lines (tt, our trial)
+   * - cell4 and bias benches
+     - 63 s
+     -
+   * - decoder bench, 3 runs
+     - 778 s
+     - 713 s
+   * - rails bench, 1 run
+     - 176 s
+     -
+   * - spec check, all benches on 2 cores
+     - 1,122 s
+     -
+   * - fault check, six entries
+     - 554 s, 551 s of it the half_unit_length fault's 180 unit runs one after another
+     - 36.3 s on 8 cores
+   * - whole ``.ci/run``
+     - 2,056 s
+     - about 7 minutes on 8 cores
+
+- The extracted bias block costs the unit bench about 1.6 s a run on an idle core, most of it in expanding and parsing the kit's device subcircuits. rail_decap would add about 3 s more, so the unit bench leaves it out (doc/unit_cell.rst).
+- The fault check runs the 180 samples of its row one after another, so the unit bench's time counts in full there.
+- The switching bench keeps its 5 ps step. With a 50 ps largest step it ran in 37 s, but it read 11 % of I_u on the wrong output against 1.4e-4 % at 5 ps, so the larger step is not usable for the steering rows.
+
+Against the plan's budget of 60 minutes, the 34.3 minutes leave about 26 for the static bench (12 in the plan), the dynamic benches (9), the top's DRC, LVS and extraction, and the top's redraw in the fault run. That no longer leaves the plan's margin. The plan shortens the decoder bench first.

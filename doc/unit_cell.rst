@@ -3,7 +3,7 @@ unit_cell datasheet
 
 unit_cell is one LSB slice of the 8-bit converter. It holds one unit source with its cascode, a differential switch pair, a clocked latch with complementary outputs and a reduced-swing driver. Every cell of the converter is an n-fold copy of this slice, so the sizes and operating point proved here carry into the array.
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit c67afdf, which ran ``signoff run signoff/dac8.toml`` on the extracted layout. We call it the record run. Process data and sizes come from ``similar-cells process`` and ``similar-cells size dac8`` in the same run.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 29e5cf0 on two cores, which ran ``signoff run signoff/dac8.toml`` on the extracted layout. We call it the record run. Process data and sizes come from ``similar-cells process`` and ``similar-cells size dac8`` in the same run.
 
 Circuit
 -------
@@ -68,40 +68,78 @@ All devices are sg13_hv_nmos and sg13_hv_pmos. The tool sizes the unit source at
      - 1.0 / 2.0
      - 0.45 / 0.4
 
-Equations 15 and 16 set VCAS = 2.053 V and VSWH = 2.840 V at the minimum output voltage of 2.5 V, and VSWL = 1.779 V is the highest low level that the driver's nmos still reaches at 3.0 V and the ss corner. doc/sizing.rst gives the method and its check.
+Equations 15 and 16 set VCAS = 2.053 V and VSWH = 2.840 V at the minimum output voltage of 2.5 V, and VSWL = 1.779 V is the highest low level that the driver's nmos still reaches at 3.0 V and the ss corner. doc/sizing.rst gives the method and its check. The bias block makes these lines at each corner from its own replicas (doc/bias.rst), and the benches below take them from it.
 
 The layout is 15.63 µm by 25.29 µm (395.2 µm²), with 23.7 fF of extracted wiring capacitance. The source and cascode sit in a substrate ring at the bottom, the switch pair above them and the latch and driver at the top.
 
 Operating point
 ---------------
 
-These values are from the unit bench on the extracted cell, with the output at VDDA − 0.5 V and the gate line from a diode of 64 unit devices fed with 64 I_u.
+The unit bench (benches/unit.sp) holds the extracted cell with its on output at VDDA − 0.5 V.
 
-.. list-table::
+- The gate line comes from a diode of 64 unit devices fed with 64 I_u, with mm_ok = 0, so that the spread is the unit source's alone and a change of L_u moves the overdrive as it would in the array (R6).
+- VCAS, VSWH and VSWL come from an instance of the extracted bias block, fed with 4 I_u at IREF from a bench source. The block's own gate line ends on a node of its own.
+- rail_decap is left out of this bench. It is open at DC, and its 560 extracted devices would more than double the time of each of the bench's 360 runs in CI (180 samples and the 180 of the half_unit_length fault). The switching, cell4 and rails benches carry it.
+
+.. list-table:: Operating point at VDDA − 0.5 V in the record run
    :header-rows: 1
 
    * - corner
      - I_u (µA)
      - VBIAS (V)
+     - VCAS (V)
+     - VSWH (V)
+     - VSWL (V)
      - source drain (V)
      - tail (V)
    * - tt, 3.3 V, 27 °C
      - 7.836
      - 1.214
+     - 2.053
+     - 2.835
+     - 2.084
      - 1.118
-     - 1.817
+     - 1.813
    * - ss, 3.0 V, 85 °C
-     - 7.826
+     - 7.834
      - 1.293
-     - 1.057
-     - 1.745
+     - 2.189
+     - 2.699
+     - 1.781
+     - 1.168
+     - 1.625
    * - ff, 3.6 V, −40 °C
-     - 7.847
+     - 7.836
      - 1.142
-     - 1.185
-     - 1.896
+     - 1.916
+     - 2.726
+     - 2.186
+     - 1.066
+     - 1.798
 
-At ss the source has the least room. Its drain sits at 1.06 V against an overdrive of about 0.70 V (VBIAS less the fitted V_T of 0.595 V), which leaves about 0.36 V.
+benches/saturation_post.py reads the model's V_DS and V_DSsat (vds and vdss of the PSP model) of the unit source, the cascode and the on switch from the same run. It finds them in the extracted netlist by their nets (gate on VBIAS, gate on VCAS, a diffusion on IOUTP), in either order of drain and source, and fails unless it finds exactly one of each.
+
+.. list-table:: Saturation margin V_DS − V_DSsat in the record run (V)
+   :header-rows: 1
+
+   * - corner
+     - unit source
+     - cascode
+     - on switch
+   * - tt
+     - 0.648
+     - 0.537
+     - 0.828
+   * - ss
+     - 0.641
+     - 0.268
+     - 0.687
+   * - ff
+     - 0.648
+     - 0.607
+     - 1.178
+
+The cascode has the least room, at ss, where the bias block raises VCAS to 2.189 V and VSWH is held at 2.70 V. The margin of the source stays near 0.64 V at every corner, because the block sets VCAS so that the source's drain follows VBIAS (doc/bias.rst).
 
 Sign-off
 --------
@@ -116,79 +154,96 @@ Sign-off
      - ff
    * - unit_sigma, σ/I over 60 seeds
      - ≤ 1.0 %
-     - 0.736 %
-     - 0.632 %
-     - 0.870 %
+     - 0.684 %
+     - 0.597 %
+     - 0.798 %
    * - unit_rout (MΩ)
      - ≥ 5
-     - 16,112
-     - 14,386
-     - 15,723
+     - 16,118
+     - 15,131
+     - 13,830
    * - unit_rout_design (MΩ, R8)
      - ≥ 16
-     - 16,112
-     - 14,386
-     - 15,723
+     - 16,118
+     - 15,131
+     - 13,830
+   * - unit_current, I_u against the sizes file (%)
+     - ≤ 1
+     - 0.096
+     - 0.110
+     - 0.087
+   * - unit_saturation, least margin of source, cascode and on switch (V)
+     - ≥ 0.1
+     - 0.537
+     - 0.268
+     - 0.607
    * - switch_steering, I_u on the wrong output (%)
      - ≤ 1
-     - 9.3e-6
-     - 0.016
-     - 2.8e-5
+     - 1.4e-4
+     - 0.010
+     - 1.2e-4
    * - switch_hold, I_u on the wrong output while CLK is high (%)
      - ≤ 1
-     - 7.3e-7
-     - 1.1e-5
-     - 5.3e-7
-   * - switch_gate_high against VSWH (mV)
+     - 9.0e-5
+     - 1.1e-4
+     - 7.6e-5
+   * - switch_gate_high against the quiet VSWH (mV)
      - ≤ 50
-     - 0.0002
-     - 0.0058
-     - 0.0001
-   * - switch_gate_low against VSWL (mV)
+     - 0.193
+     - 0.251
+     - 0.180
+   * - switch_gate_low against the quiet VSWL (mV)
      - ≤ 50
-     - 0.0003
-     - 0.319
-     - 0.0001
+     - 0.200
+     - 0.499
+     - 0.164
 
-The impedance is a DC figure. The switch stacks a third device on the cascode, so it reads in GΩ. The gate rows show that the driver settles to its rails. The rails themselves are ideal bench sources here.
+- The impedance is the small-signal dV/dI of the on output at 1 Hz. The switch stacks a third device on the cascode, so it reads in GΩ. The bench took it before as the difference of two DC solutions 50 mV apart, which rests on about 3 pA out of 7.8 µA. On the extracted cell that difference came within 0.6 % of the small-signal figure at each corner, but a one-sided difference over 25 mV read 2.3 % high at ff, and with KLU and node sets the difference came out negative on one Monte Carlo sample. These trials ran in the work tree of commit 29e5cf0 before it was committed.
+- unit_current and unit_saturation fail on a stack that has left saturation, which the impedance rows pass. With the cascode gate at 1.3 V (the fault cascode_gate_low), ``signoff sim`` of the unit bench on a patched copy of commit 29e5cf0 read 2.03 %, 5.93 % and 0.997 % under I_u and margins of 0.017 V, −0.093 V and 0.127 V at tt, ss and ff, while the impedance still read 1,392 MΩ, 405 MΩ and 6,869 MΩ.
+- The switching bench (benches/switching.sp) runs the cell at 200 MHz on the same bias block, with rail_decap on the rails. The gate rows compare each settled gate with the rail's quiet value, taken 2.4 ns into the run before the first clock edge, so a rail that sags under the driver's load shows in them. The quiet values are those of the operating point table.
+- The steering rows now run the off switch at the bias block's VSWL at each corner, 2.084 V at tt and 2.186 V at ff, where the earlier bench held the ss level of 1.779 V at every corner. The share on the wrong output stays under 0.011 % of I_u.
 
-DRC, LVS (20 devices and 10 ports), extraction, the lock and the five rebuilt comparisons pass.
+DRC, LVS (20 devices and 10 ports), extraction and the rebuilt comparisons pass. The record run's clone had no ../shared beside it, so its lock check found nothing to compare. ``signoff lock`` in the work tree of the same commit passes.
 
 Spread margins (R6)
 -------------------
 
-The fault half_unit_length halves L_u in the sizes file and rebuilds the netlists and layout. In the record run it raised σ/I to between 1.33 % and 1.81 % on the same seeds, with 1.81 % at ff. This meets the margin of at least 1.2 % at ff for the halved design.
+The fault half_unit_length halves L_u in the sizes file and rebuilds the netlists and layout. In the record run it raised σ/I to between 1.14 % and 1.53 % on the same seeds, with 1.53 % at ff. This meets the margin of at least 1.2 % at ff for the halved design.
 
-The sized design misses its margin of at most 0.85 % at ff, where the 60 seeds give 0.870 %. It meets it at tt (0.736 %) and ss (0.632 %). This is a listed miss. We did not resize for it, for these reasons.
+The sized design reads 0.798 % at ff, 0.684 % at tt and 0.597 % at ss, so it meets its margin of at most 0.85 % at every corner in this run. The earlier record run of commit c67afdf read 0.870 % at ff and missed it. The sizes have not changed since, and the difference is the draw.
 
+- The numbers that a fixed seed gives a device depend on the other devices of the deck, and the unit bench now holds the bias block. With the lines and the sizes unchanged, adding rail_decap to the deck moved I_u of seed 1 at tt from 7.833 µA to 7.864 µA in a trial on the extracted cells of commit 29e5cf0.
 - The tool predicts 0.799 % at ff, which is the design target.
-- The 60-sample estimate of σ has a relative spread of about 9 %, so a design at exactly 0.80 % reads above 0.85 % on roughly a quarter of fixed draws.
-- On the schematic, the same seeds gave 0.768 % at ff (``signoff sim`` of the unit bench with ``--schematic`` on commit d0adcda, with the same unit device and the earlier gate voltages). The extracted netlist lists its devices in another order, so we take it that the same seed draws other numbers there. We have not proved this.
+- The 60-sample estimate of σ has a relative spread of about 9 %, so a design at exactly 0.80 % reads above 0.85 % on roughly a quarter of fixed draws. A later change of the deck can therefore bring the miss back without any change of the design.
 - A 300-sample run at tt (``signoff sim`` of the unit bench with ``--samples 300`` on commit 91601ff) gave 0.682 % on the extracted cell and 0.632 % on the schematic, against a prediction of 0.680 %.
 
 Run times
 ---------
 
-These benchmark figures are from the record run on an 8-core machine. No test is timed.
+These figures are from the record run, which ran on two cores of an 8-core machine under ``taskset -c 0,1``. The checks cover all nine cells of signoff/dac8.toml. No test is timed.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - seconds
+   * - pytest (293 tests)
+     - 231
    * - ``similar-cells process``
-     - 1.7
+     - 3.1
    * - ``similar-cells size dac8``
-     - 0.25
-   * - drc, three cells
-     - 4.6
-   * - lvs, three cells
-     - 0.4
-   * - pex, three cells
-     - 0.4
-   * - spec (180 Monte Carlo runs and the corner runs of three benches)
-     - 10.3
-   * - faults (rebuild, extraction and 180 runs)
-     - 15.8
-   * - lock, rebuilt
-     - 0.1
+     - 2.2
+   * - drc, nine cells
+     - 35.3
+   * - lvs, nine cells
+     - 19.2
+   * - pex, nine cells
+     - 18.4
+   * - spec, all benches
+     - 1,122
+   * - faults, six entries
+     - 554
+   * - whole ``.ci/run``
+     - 2,056
+
+The unit bench's runs took 561 s together, about 3 s each, and the 180 runs of the half_unit_length fault 551 s one after another. doc/timing.rst gives the other benches.
