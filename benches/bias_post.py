@@ -1,7 +1,6 @@
 """Figures of the bias bench against the sizes file's targets at the run's corner."""
 
 import argparse
-import math
 import os
 import sys
 import tomllib
@@ -53,18 +52,9 @@ def printed_values(log):
 def device_currents(log):
     """Drain currents of the bias block's devices from 'show all : ids', by instance name."""
     try:
-        table = spice.shown(log, "ids")
+        currents = {name: abs(value) for name, value in spice.transistor_values(log, "ids", BLOCK).items()}
     except ValueError as error:
         raise BadRun(str(error)) from None
-    currents = {}
-    for name, value in table.items():
-        # The kit's transistors are OSDI instances, named n.PATH.
-        parts = name.split(".")
-        if len(parts) > 2 and parts[0] == "n" and parts[1] == BLOCK:
-            try:
-                currents[parts[2]] = abs(float(value))
-            except ValueError:
-                raise BadRun(f"the current of {name} reads {value}") from None
     if not currents:
         raise BadRun(f"the run log shows no drain current of {BLOCK}")
     return currents
@@ -163,13 +153,7 @@ def main(argv=None):
     except BadRun as error:
         print(f"bias_post: error: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"bias_post: error: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice.print_figures("bias_post", result)
 
 
 if __name__ == "__main__":

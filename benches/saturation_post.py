@@ -54,18 +54,9 @@ def roles(path, cell, units):
 def model_values(log, instance, quantity):
     """One quantity of each kit transistor directly inside instance, by lower-case device name."""
     try:
-        table = spice.shown(log, quantity)
+        found = spice.transistor_values(log, quantity, instance)
     except ValueError as error:
         raise BadRun(str(error)) from None
-    found = {}
-    for name, value in table.items():
-        # The kit's transistors are OSDI instances, named n.PATH.
-        parts = name.split(".")
-        if len(parts) > 2 and parts[0] == "n" and parts[1] == instance:
-            try:
-                found[parts[2]] = float(value)
-            except ValueError:
-                raise BadRun(f"{quantity} of {name} reads {value}") from None
     if not found:
         raise BadRun(f"the run log shows no {quantity} of {instance}")
     return found
@@ -80,7 +71,11 @@ def margins(names, vds, vdss):
         for device in devices:
             if device not in vds or device not in vdss:
                 raise BadRun(f"the run log shows no vds or vdss of {device}")
-            least = min(least, vds[device] - vdss[device])
+            margin = vds[device] - vdss[device]
+            # min() passes over a NaN, so a device without a number must stop the run here
+            if not math.isfinite(margin):
+                raise BadRun(f"{device} has vds {vds[device]} and vdss {vdss[device]}")
+            least = min(least, margin)
         result[f"{role}_margin_v"] = least
     result["saturation_margin_v"] = min(result.values())
     return result
@@ -111,13 +106,7 @@ def main(argv=None):
     except BadRun as error:
         print(f"saturation_post: error: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"saturation_post: error: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice.print_figures("saturation_post", result)
 
 
 if __name__ == "__main__":

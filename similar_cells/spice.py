@@ -1,7 +1,9 @@
+import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from .kit import SizingError, kit_root, model_folder
@@ -89,3 +91,28 @@ def shown(text, quantity):
             found.update(zip(names, words[1:]))
             names = []
     return found
+
+
+def transistor_values(text, quantity, instance):
+    """One quantity from 'show' of each kit transistor directly inside instance, by lower-case device name."""
+    found = {}
+    for name, value in shown(text, quantity).items():
+        # The kit's transistors are OSDI instances, named n.PATH.
+        parts = name.split(".")
+        if len(parts) > 2 and parts[0] == "n" and parts[1] == instance:
+            try:
+                found[parts[2]] = float(value)
+            except ValueError:
+                raise ValueError(f"{quantity} of {name} reads {value}") from None
+    return found
+
+
+def print_figures(program, figures):
+    """Each figure as 'name = value' for signoff, or an error for one that is not finite. Returns the exit code."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{program}: error: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

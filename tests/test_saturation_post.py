@@ -183,6 +183,13 @@ def test_unread_value_fails(tmp_path):
     failed(run_post(folder), "reads ?????????")
 
 
+def test_value_that_is_not_a_number_fails(tmp_path):
+    folder = write_run(tmp_path)
+    log = (folder / "run.log").read_text().replace(f"{0.55:21.6g}", "nan".rjust(21), 1)
+    (folder / "run.log").write_text(log)
+    failed(run_post(folder), "and vdss nan")
+
+
 def test_short_row_fails(tmp_path):
     folder = write_run(tmp_path)
     log = (folder / "run.log").read_text().replace(f"{1.15:21.6g}", "", 1)
