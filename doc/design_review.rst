@@ -41,7 +41,7 @@ The plan of the project was reviewed once before any design work. Every fault be
      - medium
      - With the gate held at a fixed voltage, halving L raised σ/I by only √2, so the planted fault was often missed.
      - The unit bench feeds its gate line from a diode of 64 kit devices at W_u and L_u with mm_ok = 0, fed with 64 I_u.
-     - benches/unit.sp and the fault half_unit_length in signoff/dac8.toml. doc/unit_cell.rst gives both margins of the unit bench on the same 60 seeds, and ``similar-cells check dac8`` prints both margins of one unit device (doc/sizing.rst). The sized design misses 0.85 % at ff on the extracted cell, a listed miss explained in doc/unit_cell.rst.
+     - benches/unit.sp and the fault half_unit_length in signoff/dac8.toml. doc/unit_cell.rst gives both margins of the unit bench on the same 60 seeds, and ``similar-cells check dac8`` prints both margins of one unit device (doc/sizing.rst). In the record run of commit 29e5cf0 the sized design meets 0.85 % at every corner, with 0.798 % at ff. The record run of commit c67afdf read 0.870 % at ff, and doc/unit_cell.rst explains why the same seeds moved.
    * - R7
      - medium
      - Equation 11 bounds the error at full scale against a line through zero, which is conservative for the endpoint-fit INL of the specification.

@@ -210,7 +210,7 @@ Spread margins (R6)
 
 The fault half_unit_length halves L_u in the sizes file and rebuilds the netlists and layout. In the record run it raised σ/I to between 1.14 % and 1.53 % on the same seeds, with 1.53 % at ff. This meets the margin of at least 1.2 % at ff for the halved design.
 
-The sized design reads 0.798 % at ff, 0.684 % at tt and 0.597 % at ss, so it meets its margin of at most 0.85 % at every corner in this run. The earlier record run of commit c67afdf read 0.870 % at ff and missed it. The sizes have not changed since, and the difference is the draw.
+The sized design reads 0.798 % at ff, 0.684 % at tt and 0.597 % at ss, so it meets its margin of at most 0.85 % at every corner in this run. The earlier record run of commit c67afdf read 0.870 % at ff and missed it. The sizes have not changed since. The lines now come from the bias block, which moves a cascoded source's current very little, and the draw itself has changed, as the first point below shows.
 
 - The numbers that a fixed seed gives a device depend on the other devices of the deck, and the unit bench now holds the bias block. With the lines and the sizes unchanged, adding rail_decap to the deck moved I_u of seed 1 at tt from 7.833 µA to 7.864 µA in a trial on the extracted cells of commit 29e5cf0.
 - The tool predicts 0.799 % at ff, which is the design target.
