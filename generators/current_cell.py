@@ -11,6 +11,12 @@ PORTS = ["IOUTP", "IOUTN", "D", "CLK", "VBIAS", "VCAS", "VSWH", "VSWL", "VDDD", 
 NAMES = {1: "unit_cell", 2: "cell_2u", 4: "cell_4u"}
 
 
+def drive_tables(n: int) -> tuple[str, str]:
+    """Sizes tables of the latch and driver of a slice of n units, each sized for its own switch pair."""
+    suffix = "" if n == 1 else f"_{n}u"
+    return "latch" + suffix, "driver" + suffix
+
+
 def um(value) -> h.Prefixed:
     # The kit's sg13_hv_nmos and sg13_hv_pmos take w and l in metres, so we keep the µ prefix and the
     # sizes file's exact decimal.
@@ -21,7 +27,7 @@ def current_cell(n: int, sizes: dict) -> h.Module:
     if n not in NAMES:
         raise ValueError(f"no cell of {n} units; the cells are {sorted(NAMES)}")
     unit, cascode, switch = sizes["unit"], sizes["cascode"], sizes["switch"]
-    latch, driver = sizes["latch"], sizes["driver"]
+    latch, driver = (sizes[name] for name in drive_tables(n))
 
     # ports
     module = h.Module(name=NAMES[n])

@@ -33,7 +33,9 @@ PARAMS = [
     ("bias", "vswl_v", "vswl", ""),
 ]
 
-SIZES_KEYS = [(table, key) for table, key, _, _ in PARAMS]
+DRIVE_KEYS = [(table, key) for table in ("latch_2u", "driver_2u", "latch_4u", "driver_4u")
+              for key in ("wn_um", "ln_um", "wp_um", "lp_um")]
+SIZES_KEYS = [(table, key) for table, key, _, _ in PARAMS] + DRIVE_KEYS
 CELLS = [1, 2, 4]  # unit_cell, cell_2u and cell_4u
 
 

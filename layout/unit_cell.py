@@ -90,19 +90,26 @@ COLUMNS = [
 ]
 
 
-def latch_driver(canvas, sizes):
+def drive_tables(n):
+    """Sizes tables of the latch and driver of a slice of n units, as generators/current_cell.py names them."""
+    suffix = "" if n == 1 else f"_{n}u"
+    return {"latch": "latch" + suffix, "driver": "driver" + suffix}
+
+
+def latch_driver(canvas, sizes, n=1):
     """The latch and the driver, an NMOS row on VSS and a PMOS row under VDDD with Metal2 tracks between.
 
     The origin is at the first column's left active edge and the VSS rail's bottom.
     """
-    cell = canvas.cell("latch_driver")
+    cell = canvas.cell(f"latch_driver_{n}u")
 
     def rect(layer, box):
         return canvas.rect(layer, box, cell)
 
     # rows and tracks
-    dimensions = {key: (sizes[key]["wp_um"], sizes[key]["lp_um"], sizes[key]["wn_um"], sizes[key]["ln_um"])
-            for key in ("latch", "driver")}
+    tables = drive_tables(n)
+    dimensions = {key: (sizes[table]["wp_um"], sizes[table]["lp_um"], sizes[table]["wn_um"], sizes[table]["ln_um"])
+                  for key, table in tables.items()}
     column_widths = [max(dimensions[key][1], dimensions[key][3]) + 0.68 for _, _, key in COLUMNS]
     nmos_width_max = max(dimensions[key][2] for _, _, key in COLUMNS)
     nmos_top = 1.0 + ROW_GAP + nmos_width_max
@@ -260,7 +267,7 @@ def switch_slice(canvas, sizes, n, pitch):
             rect("Metal1", (a + box[2] - 0.1, box[1], b + box[0] + 0.1, box[3]))
 
     # latch and driver
-    latch_cell, latch = latch_driver(canvas, sizes)
+    latch_cell, latch = latch_driver(canvas, sizes, n)
     latch_x = -GAP_RING - RING_WIDTH - 0.3 - latch["left"]
     while any(abs(latch_x + latch[key][0] - t) < 0.65 for key in ("gp", "gn") for t, _ in tails):
         latch_x += 0.1  # gp and gn come down clear of the tails

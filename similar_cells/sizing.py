@@ -293,6 +293,10 @@ def size(target_path, process_path, folder="build/size"):
         "switch": {"device": device, "w_um": w_um, "l_um": SWITCH_LENGTH_UM},
         "latch": dict(LATCH),
         "driver": dict(DRIVER),
+        "latch_2u": dict(LATCH),
+        "driver_2u": dict(DRIVER),
+        "latch_4u": dict(LATCH),
+        "driver_4u": dict(DRIVER),
         "bias": {},
         "spread": {"design_target": sigma_target, "published_bound_eq11": round(published, 6), "endpoint_bound_eq11": round(endpoint, 6),
                    "bridge_quantile": round(eq.bridge_quantile(linearity["yield"]), 4), "normal_quantile": round(eq.normal_quantile(linearity["yield"]), 4),
@@ -309,7 +313,7 @@ def size(target_path, process_path, folder="build/size"):
     cells = {2 ** converter["binary_bits"]: 2 ** converter["unary_bits"] - 1} | {2 ** k: 1 for k in range(converter["binary_bits"])}
     sizes["rails"] = rails.size_rails(sizes, cells, folder)
     sizes["impedance"] = impedance(sizes, folder) | {"z_lsb_design_mohm": target["output"]["z_lsb_design_mohm"]}
-    for name in ("latch", "driver"):
+    for name in ("latch", "driver", "latch_2u", "driver_2u", "latch_4u", "driver_4u"):
         check_ranges(target["devices"]["logic_n"], sizes[name]["wn_um"], sizes[name]["ln_um"])
         check_ranges(target["devices"]["logic_p"], sizes[name]["wp_um"], sizes[name]["lp_um"])
     return sizes, time.perf_counter() - started
