@@ -3,7 +3,7 @@ import time
 from pathlib import Path
 
 from . import equations as eq
-from . import rails, segmentation
+from . import floorplan, rails, segmentation
 from .kit import DEVICES, SizingError, check_ranges, kit_root, snap
 from .process import load
 from .stack import Stack
@@ -304,6 +304,7 @@ def size(target_path, process_path, folder="build/size"):
         "predicted": {name: {key: round(value, 6) for key, value in figures.items()} for name, figures in predicted.items()},
     }
     sizes["segmentation"] = split(target, sigma_target)
+    sizes["floorplan"] = floorplan.floorplan(converter)
     # One set for the benches, held within the follower's and driver's reach at the lowest VDDD,
     # and one for each corner at its own VDDD, which the bias block is to track
     slow = Process(data, device, "ss")
