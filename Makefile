@@ -37,6 +37,7 @@ design: $(TOOL)
 netlists: $(HDL21)
 	$(HDL21) generators/netlists.py --sizes design/dac8.sizes.toml --out build/netlists
 	$(HDL21) generators/bias.py --sizes design/dac8.sizes.toml --out build/netlists
+	$(HDL21) generators/source_array.py --sizes design/dac8.sizes.toml --out build/netlists
 	$(HDL21) generators/decoder.py --out build/netlists
 
 layout:
@@ -46,6 +47,7 @@ layout:
 	klayout -zz -r layout/unit_cell.py -rd sizes=design/dac8.sizes.toml -rd n=4 -rd top=cell_4u -rd out=build/gds/cell_4u.gds
 	klayout -zz -r layout/bias.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/bias.gds
 	klayout -zz -r layout/rail_decap.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/rail_decap.gds
+	klayout -zz -r layout/source_array.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/source_array.gds
 	klayout -zz -r layout/decoder.py -rd cell=row_decoder -rd out=build/gds/row_decoder.gds
 	klayout -zz -r layout/decoder.py -rd cell=column_decoder -rd out=build/gds/column_decoder.gds
 	klayout -zz -r layout/decoder.py -rd cell=local_gate -rd out=build/gds/local_gate.gds

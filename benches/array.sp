@@ -96,6 +96,11 @@ xdut xb0_tail xb1_tail xu1_tail xu2_tail xu3_tail xu4_tail xu5_tail xu6_tail
 + xu63_tail
 + VBIAS VCAS 0 source_array
 
+* SOLVER
+* The extracted VSS mesh holds some 42,000 resistors. With KLU the sweep takes seconds, where Sparse 1.3
+* took 13 minutes at tt on this machine and gave the same currents.
+.option klu rshunt=1e12
+
 * OUTPUT LEVELS
 .csparam out_low={vdd-0.5}
 .csparam out_high={vdd-0.25}

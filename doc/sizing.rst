@@ -42,12 +42,16 @@ The cascode and the switches are W_u wide at the kit's least length of 0.45 µm.
 Switch rails
 ------------
 
-A rising switch gate draws its charge from VSWH and a falling one returns it to VSWL. The tool simulates one driver turning one and four switch fingers on and off at tt, and splits the charge into the driver's own and one finger's by a straight line through the two runs.
+A rising switch gate draws its charge from VSWH and a falling one returns it to VSWL. Each switching of a cell moves one gate up and the other down. The tool simulates each slice at tt with its own latch and driver (doc/cells.rst) and its n switch pairs on a tail that sinks n I_u, switches it with CLK both ways, and takes the charge of each rail over the 2.1 ns from just before the falling edge of CLK.
 
-- One finger takes 2.3 fC from VSWH and the driver itself 11.0 fC. The drivers dominate.
-- The worst step, 0 to 255, switches all 65 cells: 1.30 pC from VSWH and 1.11 pC into VSWL. The plan's estimate of 0.25 pC left out the drivers.
-- Repeated every period at 200 MHz, that is 260 µA on average. The tool biases each follower at four times that, 1.04 mA from VDDD.
-- It sizes the decoupling of each rail so that one step sags it by 25 mV, half of the 50 mV that the rails row allows. That needs 52 pF, more than the plan's floor of 10 pF.
+- The unit slice moves 6.0 fC on each rail, the slice of 2 units 12.0 fC and the slice of 4 units 24.1 fC. The charge grows with the slice, since its latch and driver grow with it.
+- The worst step, 0 to 255, switches all 65 cells: 1.534 pC from VSWH and as much into VSWL.
+- Repeated every period at 200 MHz, that is 307 µA on average. The tool biases each follower at four times that, 1.23 mA from VDDD.
+- It sizes the decoupling of each rail so that one step sags it by 25 mV, half of the 50 mV that the rails row allows. That needs 61.37 pF, more than the plan's floor of 10 pF. The sizes file gives the step of each rail that this decoupling alone would take as step_high_mv and step_low_mv.
+
+Before each slice had its own latch and driver, the tool ran one driver with one and four switch fingers on a fixed tail and drew a straight line through the two. That gave 1.35 pC for the same step, where the rails bench measured 0.96 pC. With the pair of gates moving together on one tail, as the present runs have them, the 65 slices of that design add up to 0.876 pC at ss. A run of the whole array's schematics in the rails bench's set-up at ss gave 0.861 pC.
+
+``similar-cells check dac8`` holds the step and its charge to a run of the switch array's schematics on the bias block and rail_decap at ss (the rail step rows of build/check/dac8/report.md).
 
 Segmentation
 ------------

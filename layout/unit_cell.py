@@ -36,7 +36,7 @@ def source_piece(canvas, sizes):
 
     # node src
     src = canvas.rect("Metal1", (0, source.strips[1][1], min(unit_width, cascode_width), cascode.strips[0][3]), cell)
-    info = {"msrc": source, "src": src, "top": cascode.active[3], "right": 0}
+    info = {"msrc": source, "mcas": cascode, "src": src, "top": cascode.active[3], "right": 0}
 
     # VBIAS and VCAS gates to Metal2
     for key, transistor in (("vbias", source), ("vcas", cascode)):

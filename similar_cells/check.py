@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import behaviour, montecarlo
+from . import behaviour, montecarlo, spice
 from .kit import SizingError, snap
 from .process import load
 from .sizing import Process, load_target
@@ -18,6 +18,8 @@ ARRAY_SEED = 1
 SIZED_MARGIN = 0.0085        # R6: the sized design at most this at every corner
 HALVED_MARGIN = 0.012        # R6: the design with L_u halved at least this at ff
 GATE_STEP_V = 0.05
+RAIL_CORNER = "ss"           # the plan holds the rails step at ss and 3.0 V
+RAIL_CELLS = ("unit_cell", "cell_2u", "cell_4u", "bias", "rail_decap")
 
 # Misses that analysis explains. A miss that is not here fails the check.
 RAISE_THE_STACK = ("the equal split of equations 15 and 16 gives each device the same room above its overdrive, "
@@ -30,6 +32,9 @@ KNOWN_MISSES = {
                       "above their grounded bodies, so it reads low; the body form adds gmb",
     "eq15_vcas": RAISE_THE_STACK,
     "eq16_vswh": RAISE_THE_STACK,
+    "VSWL_step": "the followers of VSWL sink part of the falling gates' charge as it arrives, and the tool takes the "
+                 "step charge from its edge runs at tt, which draw more than the array does at ss, so the rail moves "
+                 "less than predicted; the run's split of the charge and the charge rows show both",
 }
 
 
@@ -213,6 +218,92 @@ def gate_rows(sizes, folder):
     return rows
 
 
+# RAIL STEP
+
+def rail_deck(sizes, cells):
+    """A 0 to 255 step of the switch array on the bias block and rail_decap, from the schematics in cells."""
+    setting = CORNERS[RAIL_CORNER]
+    vdd = setting["vdd"]
+    lines = [f"* rail step of the switch array at {RAIL_CORNER}", spice.header(sizes["target"]["kit"], setting["process"], setting["temp"])]
+    for name in RAIL_CELLS:
+        path = Path(cells, f"{name}.spice").resolve()
+        if not path.is_file():
+            raise SizingError(f"{path} is missing; the rail step runs on the cells' schematics")
+        lines.append(f".include {path}")
+    lines += [
+        f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}", f"vcells vddc 0 {vdd}", f"iref 0 iref {4 * sizes['unit']['i_ua']}u",
+        "xbias iref vbias vcas vswh vswl vdda vddd 0 bias",
+
+        # vhigh and vlow carry the array's current on each rail, vdh and vdl the decoupling's
+        "xdecap dh dl 0 rail_decap", "vdh vswh dh 0", "vdl vswl dl 0", "vhigh vswh swh 0", "vlow vswl swl 0",
+
+        # CLK falls at 3 ns with D high, so every cell switches from IOUTN to IOUTP
+        f"vclk clk 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)", f"vd d 0 pwl(0 0 0.8n 0 0.85n {vdd})",
+        f"voutp ioutp 0 {vdd - 0.5}", f"voutn ioutn 0 {vdd - 0.5}",
+
+        # The 63 unary cells see the same inputs, so one instance of m = 63 stands for them. In a trial it
+        # gave the peaks of 63 instances to 0.01 mV, in 9 s against 155 s.
+        "xunary ioutp ioutn d clk vbias vcas swh swl vddc 0 cell_4u m=63",
+        "xb1 ioutp ioutn d clk vbias vcas swh swl vddc 0 cell_2u",
+        "xb0 ioutp ioutn d clk vbias vcas swh swl vddc 0 unit_cell",
+        ".control", "tran 5p 8n",
+        "meas tran high_quiet find v(swh) at=2.9n", "meas tran low_quiet find v(swl) at=2.9n",
+        "meas tran high_least min v(swh) from=2.9n to=8n", "meas tran low_most max v(swl) from=2.9n to=8n",
+        "let vswh_step_mv = 1000*(high_quiet - high_least)", "let vswl_step_mv = 1000*(low_most - low_quiet)",
+        "meas tran array_high integ i(vhigh) from=2.9n to=5n", "meas tran array_low integ i(vlow) from=2.9n to=5n",
+
+        # the charge of each side up to the moment the rail comes within 0.1 mV of its peak
+        "let high_mark = high_least + 1e-4", "let low_mark = low_most - 1e-4",
+        "meas tran high_peak_time when v(swh)=$&high_mark fall=1 from=2.9n",
+        "meas tran low_peak_time when v(swl)=$&low_mark rise=1 from=2.9n",
+        "meas tran decap_high integ i(vdh) from=2.9n to=$&high_peak_time",
+        "meas tran decap_low integ i(vdl) from=2.9n to=$&low_peak_time",
+        "meas tran array_high_peak integ i(vhigh) from=2.9n to=$&high_peak_time",
+        "meas tran array_low_peak integ i(vlow) from=2.9n to=$&low_peak_time",
+        "print vswh_step_mv vswl_step_mv", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+RAIL_FIGURES = ("vswh_step_mv", "vswl_step_mv", "array_high", "array_low", "decap_high", "decap_low", "array_high_peak", "array_low_peak")
+
+
+def rail_run(sizes, cells, folder):
+    """The rail step's figures: steps in mV, charges in pC, each as the rail gives or takes it."""
+    found = spice.run(sizes["target"]["kit"], rail_deck(sizes, cells), Path(folder), "rail_step")
+    for name in RAIL_FIGURES:
+        if name not in found or not math.isfinite(found[name]):
+            raise SizingError(f"the rail step run printed no {name}")
+    # ngspice's current runs from the rail into the array, so VSWL's charge reads negative
+    return {"vswh_step_mv": found["vswh_step_mv"], "vswl_step_mv": found["vswl_step_mv"],
+            "array_high_pc": found["array_high"] * 1e12, "array_low_pc": -found["array_low"] * 1e12,
+            "decap_high_pc": -found["decap_high"] * 1e12, "decap_low_pc": found["decap_low"] * 1e12,
+            "array_high_peak_pc": found["array_high_peak"] * 1e12, "array_low_peak_pc": -found["array_low_peak"] * 1e12}
+
+
+def rail_rows(sizes, cells, folder):
+    rails = sizes["rails"]
+    found = rail_run(sizes, Path(cells), Path(folder, "rails"))
+    setting = CORNERS[RAIL_CORNER]
+    array = f"schematics of {cells}/, cell_4u at m = 63 with cell_2u and unit_cell on bias and rail_decap"
+    step = (f"a 0 to 255 step at {RAIL_CORNER}, {setting['vdd']:g} V and {setting['temp']:g} C on the {array}; the largest "
+            f"move of each rail after the edge against its value at 2.9 ns, {folder}/rails")
+    charge = f"the same run; the array's charge from 2.9 ns to 5 ns, {folder}/rails"
+    rows = []
+    for rail, side in (("VSWH", "high"), ("VSWL", "low")):
+        predicted, simulated = rails[f"step_{side}_mv"], found[f"{rail.lower()}_step_mv"]
+        met, error = within_relative(predicted, simulated, 0.20)
+        share = (f"; up to the peak the array moved {found[f'array_{side}_peak_pc']:.3f} pC and the decoupling "
+                 f"{found[f'decap_{side}_pc']:.3f} pC of it")
+        rows.append(Row("rail step, decoupling sized for 25 mV", f"{rail} step, {RAIL_CORNER}", predicted, simulated, "mV", "20 %",
+                        met, step + share, error))
+    for rail, side in (("VSWH", "high"), ("VSWL", "low")):
+        predicted, simulated = rails[f"step_charge_{side}_pc"], found[f"array_{side}_pc"]
+        met, error = within_relative(predicted, simulated, 0.20)
+        rows.append(Row("rail step, decoupling sized for 25 mV", f"{rail} charge, {RAIL_CORNER}", predicted, simulated, "pC", "20 %",
+                        met, charge, error))
+    return rows
+
+
 # REPORT
 
 SIZES_KEYS = {
@@ -224,9 +315,11 @@ SIZES_KEYS = {
     "spread": ["published_bound_eq11", "endpoint_bound_eq11"],
     "predicted": ["tt", "ss", "ff"],
     "impedance": ["eq14_mohm", "eq14_body_mohm"],
+    "rails": ["step_charge_high_pc", "step_charge_low_pc", "step_high_mv", "step_low_mv"],
 }
 
-def run_all(target_path, sizes_path, process_path, folder):
+
+def run_all(target_path, sizes_path, process_path, folder, cells="cells"):
     target = load_target(target_path)
     sizes = read(sizes_path, SIZES_KEYS, "run similar-cells size")
     data = load(process_path)
@@ -237,6 +330,7 @@ def run_all(target_path, sizes_path, process_path, folder):
     rows += operating_rows(target, sizes, data, folder)
     rows += impedance_rows(sizes, folder)
     rows += gate_rows(sizes, folder)
+    rows += rail_rows(sizes, cells, folder)
     for row in rows:
         key = row.name.split(",")[0].replace(" ", "_")
         if not row.met and key in KNOWN_MISSES:

@@ -29,6 +29,7 @@ def main(argv=None):
     checked.add_argument("--target")
     checked.add_argument("--sizes")
     checked.add_argument("--process", default="design/process.toml")
+    checked.add_argument("--cells", default="cells", help="folder of the schematics for the rail step")
     checked.add_argument("--work", help="run folder and report, default build/check/BLOCK")
 
     arguments = parser.parse_args(argv)
@@ -39,7 +40,7 @@ def main(argv=None):
         elif arguments.command == "check":
             target, sizes = BLOCKS[arguments.block]
             folder = Path(arguments.work or f"build/check/{arguments.block}")
-            rows = check.run_all(arguments.target or target, arguments.sizes or sizes, arguments.process, folder)
+            rows = check.run_all(arguments.target or target, arguments.sizes or sizes, arguments.process, folder, arguments.cells)
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "report.md").write_text(check.report(rows))
             unexplained = [row for row in rows if not row.met and not row.reason]

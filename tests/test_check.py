@@ -21,6 +21,7 @@ PROCESS = ROOT / "design/process.toml"
 SIZES = tomllib.loads(SIZES_PATH.read_text())
 BIAS = SIZES["bias"]
 HALVED_SPREAD = 0.0145    # the halved unit's spread in a full check run, above the 1.2 % margin
+RAIL_RUN = check.rail_run
 
 
 # TOLERANCES
@@ -143,8 +144,9 @@ def test_report_without_misses():
 
 # STAND-INS FOR THE SLOW PARTS
 
-# A full check takes about 30 s, most of it in 240 Monte Carlo runs and a 357-point sweep of
-# both gates. Tests of the command's plumbing replace those two and keep the other ngspice runs.
+# Most of a full check goes into 240 Monte Carlo runs, a 357-point sweep of both gates and the
+# rail step of the whole switch array. Tests of the command's plumbing replace those three and keep
+# the other ngspice runs.
 
 def spread_samples(spread_of):
     """A stand-in for montecarlo.unit_samples whose currents have the spread that spread_of(corner, l_um) gives."""
@@ -165,13 +167,26 @@ def at_prediction(corner, l_um):
     return SIZES["predicted"][corner]["gm_id"] if l_um == SIZES["unit"]["l_um"] else HALVED_SPREAD
 
 
+def rail_figures(step_factor=1.0, charge_factor=1.0):
+    """A stand-in for the rail step run, its figures the sizes file's predictions times a factor."""
+    rails = SIZES["rails"]
+
+    def run(sizes, cells, folder):
+        return {"vswh_step_mv": step_factor * rails["step_high_mv"], "vswl_step_mv": step_factor * rails["step_low_mv"],
+                "array_high_pc": charge_factor * rails["step_charge_high_pc"], "array_low_pc": charge_factor * rails["step_charge_low_pc"],
+                "decap_high_pc": 1.0, "decap_low_pc": 1.0, "array_high_peak_pc": 1.1, "array_low_peak_pc": 1.1}
+    return run
+
+
 @pytest.fixture
 def quick_check(monkeypatch):
-    """The check with its Monte Carlo at the predicted spreads and its gate sweep peaking at the predicted gates."""
+    """The check with its Monte Carlo at the predicted spreads, its gate sweep peaking at the predicted gates
+    and its rail step at the predicted step."""
     monkeypatch.chdir(ROOT)
     monkeypatch.setattr(montecarlo, "unit_samples", spread_samples(at_prediction))
     monkeypatch.setattr(check, "gate_sweep", grid_sweep([(BIAS["vcas_v"], BIAS["vswh_v"], 1.6e4),
                                                          (BIAS["vcas_v"] - 0.5, BIAS["vswh_v"] - 0.4, 1.0e4)]))
+    monkeypatch.setattr(check, "rail_run", rail_figures())
 
 
 # LISTED MISSES
@@ -181,6 +196,7 @@ def test_every_listed_miss_reaches_its_rows(monkeypatch, tmp_path):
     monkeypatch.setattr(montecarlo, "unit_samples", spread_samples(lambda corner, l_um: 0.03))
     monkeypatch.setattr(check, "gate_sweep", grid_sweep([(BIAS["vcas_v"] + 0.5, BIAS["vswh_v"] + 0.4, 2.0e4)]))
     monkeypatch.setattr(Stack, "impedance", lambda self, folder, step_v=0.025: 1e12)
+    monkeypatch.setattr(check, "rail_run", rail_figures(step_factor=0.5, charge_factor=0.5))
     rows = check.run_all(TARGET, SIZES_PATH, PROCESS, tmp_path)
 
     listed = {row.name: row.reason for row in rows if row.reason}
@@ -192,12 +208,13 @@ def test_every_listed_miss_reaches_its_rows(monkeypatch, tmp_path):
         "eq14 published": check.KNOWN_MISSES["eq14_published"],
         "eq15 vcas": check.KNOWN_MISSES["eq15_vcas"],
         "eq16 vswh": check.KNOWN_MISSES["eq16_vswh"],
+        "VSWL step, ss": check.KNOWN_MISSES["VSWL_step"],
     }
     assert set(check.KNOWN_MISSES.values()) == set(listed.values())
 
     # The other forms of the same figures miss too, and stay unexplained
     unexplained = {row.name for row in rows if not row.met and not row.reason}
-    assert {"sigma_I/I gm id form, tt", "eq14 body"} <= unexplained
+    assert {"sigma_I/I gm id form, tt", "eq14 body", "VSWH step, ss", "VSWH charge, ss", "VSWL charge, ss"} <= unexplained
 
 
 def test_met_rows_carry_no_reason(quick_check, tmp_path):
@@ -291,6 +308,58 @@ def test_check_command_fails_on_unset_gate(quick_check, tmp_path, capsys):
     assert cli.main(["check", "dac8", "--sizes", str(sizes), "--work", str(tmp_path / "check")]) == 2
     assert "no bias.vcas_v" in capsys.readouterr().err
     assert not (tmp_path / "check/report.md").exists()
+
+
+# RAIL STEP
+
+@pytest.mark.parametrize("factor, met", [(1 / 1.1999, True), (1 / 1.2001, False), (1 / 0.8001, True), (1 / 0.7999, False)])
+def test_rail_rows_at_twenty_percent(monkeypatch, tmp_path, factor, met):
+    # The prediction is held to the simulation, so a simulation of 1 / 1.2 times the prediction is +20 %
+    monkeypatch.setattr(check, "rail_run", rail_figures(step_factor=factor, charge_factor=factor))
+    rows = check.rail_rows(SIZES, "cells", tmp_path)
+    assert [row.name for row in rows] == ["VSWH step, ss", "VSWL step, ss", "VSWH charge, ss", "VSWL charge, ss"]
+    assert all(row.met is met for row in rows)
+
+
+@pytest.mark.parametrize("high, low", [(20.0, 30.0), (30.0, 20.0)])
+def test_rail_rows_keep_the_rails_apart(monkeypatch, tmp_path, high, low):
+    def run(sizes, cells, folder):
+        return rail_figures()(sizes, cells, folder) | {"vswh_step_mv": high, "vswl_step_mv": low}
+    monkeypatch.setattr(check, "rail_run", run)
+    rows = {row.name: row.simulated for row in check.rail_rows(SIZES, "cells", tmp_path)}
+    assert rows["VSWH step, ss"] == high and rows["VSWL step, ss"] == low
+
+
+def test_rail_run_without_value_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda kit, deck, folder, name: {"vswh_step_mv": 20.0, "vswl_step_mv": 20.0})
+    with pytest.raises(SizingError, match="printed no array_high"):
+        check.rail_run(SIZES, ROOT / "cells", tmp_path)
+
+
+def test_rail_deck_without_a_cell_fails(tmp_path):
+    for name in check.RAIL_CELLS[:-1]:
+        shutil.copy(ROOT / "cells" / f"{name}.spice", tmp_path)
+    with pytest.raises(SizingError, match="rail_decap.spice is missing"):
+        check.rail_deck(SIZES, tmp_path)
+
+
+def test_check_command_without_cells_fails(quick_check, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(check, "rail_run", RAIL_RUN)
+    assert cli.main(["check", "dac8", "--cells", str(tmp_path / "none"), "--work", str(tmp_path / "check")]) == 2
+    assert "unit_cell.spice is missing" in capsys.readouterr().err
+    assert not (tmp_path / "check/report.md").exists()
+
+
+def test_rail_step_against_the_decoupling(tmp_path):
+    # Up to its peak VSWL puts most of the falling gates' charge on rail_decap, so that charge over the
+    # step gives the capacitance of rail_decap's gates, 10 fingers of 10 um by 5 um a device. It must lie
+    # within a tenth of the generator's 3.9 fF/um2, the tenth for the lag of the 5 um channels.
+    found = check.rail_run(SIZES, ROOT / "cells", tmp_path)
+    devices = sum(1 for line in (ROOT / "cells/rail_decap.spice").read_text().splitlines() if line.startswith("xmdl"))
+    area_um2 = devices * 10 * 10 * 5
+    capacitance_ff_um2 = found["decap_low_pc"] / found["vswl_step_mv"] * 1e6 / area_um2
+    assert capacitance_ff_um2 == pytest.approx(3.9, rel=0.10)
+    assert 0 < found["decap_low_pc"] <= found["array_low_peak_pc"]
 
 
 def test_absent_sizes_case_is_absent():

@@ -20,8 +20,8 @@ The tool's commands are:
 | command | reads | writes |
 | --- | --- | --- |
 | `similar-cells process` | the kit's mismatch library, ngspice sweeps at tt, ss and ff | design/process.toml |
-| `similar-cells size dac8` | design/dac8.target.toml, design/process.toml, ngspice runs of the unit's stack | design/dac8.sizes.toml |
-| `similar-cells check dac8` | the target, sizes and process data, ngspice | build/check/dac8/report.md, one row per prediction against its own simulation |
+| `similar-cells size dac8` | design/dac8.target.toml, design/process.toml, ngspice runs of the unit's stack and of each slice's latch and driver | design/dac8.sizes.toml |
+| `similar-cells check dac8` | the target, sizes and process data, the schematics in cells/ for the rail step, ngspice | build/check/dac8/report.md, one row per prediction against its own simulation |
 
 ## Sign-off
 
