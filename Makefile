@@ -38,6 +38,7 @@ netlists: $(HDL21)
 	$(HDL21) generators/netlists.py --sizes design/dac8.sizes.toml --out build/netlists
 	$(HDL21) generators/bias.py --sizes design/dac8.sizes.toml --out build/netlists
 	$(HDL21) generators/decoder.py --out build/netlists
+	$(HDL21) generators/switch_array.py --sizes design/dac8.sizes.toml --out build/netlists
 
 layout:
 	mkdir -p build/gds
@@ -50,6 +51,7 @@ layout:
 	klayout -zz -r layout/decoder.py -rd cell=column_decoder -rd out=build/gds/column_decoder.gds
 	klayout -zz -r layout/decoder.py -rd cell=local_gate -rd out=build/gds/local_gate.gds
 	klayout -zz -r layout/decoder.py -rd cell=dummy_decoder -rd out=build/gds/dummy_decoder.gds
+	klayout -zz -r layout/switch_array.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/switch_array.gds
 
 # SIGN-OFF
 signoff:

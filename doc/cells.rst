@@ -24,7 +24,7 @@ Layout
 ``make layout`` draws all three cells with layout/unit_cell.py, with ``-rd n=2 -rd top=cell_2u`` and ``-rd n=4 -rd top=cell_4u`` for the new ones. The script builds each cell from two pieces that the array will reuse.
 
 - source_piece holds one unit source with its cascode finger above it, the gate contacts to the VBIAS and VCAS lines, and the tail via. The array's source_tile will hold four of them. The pitch is the widest device of the slice plus 1 µm, 3.35 µm with the present sizes.
-- switch_slice_1u, switch_slice_2u and switch_slice_4u hold n switch pairs (cell switch_pair) at the same pitch, with the latch and driver (cell latch_driver) above them and the gp and gn lines down to the switch gates. The local gate of the plan's switch_slice comes with the decoder and is not in it yet.
+- switch_slice_1u, switch_slice_2u and switch_slice_4u hold n switch pairs (cell switch_pair) at the same pitch, with the latch and driver (cell latch_driver) above them and the gp and gn lines down to the switch gates. The switch array adds the local gate above each unary slice (switch array note, section Layout).
 - The cell's top adds the guard ring around the sources, the VBIAS and VCAS lines, the tails up to the switch pairs, the rails, one ThickGateOx region and the port labels. The array will draw its own.
 
 The n source drains are alike, so the extraction would name them in any order. We label them in the top cell with the schematic's names (src0 and src1 in cell_2u, src0 to src3 in cell_4u, src in unit_cell), so that LVS and the benches use those.

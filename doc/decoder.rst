@@ -266,5 +266,5 @@ The sample margin is half the supply at every corner, so every sampled output si
 Open points
 -----------
 
-- The line wires are an estimate until the switch array is drawn, and the bench drives D from ideal sources. The input registers or pads that will drive A2 to A0 are not in it.
-- The local gate is not yet part of switch_slice, and its pins sit where the channel puts them rather than where the slice will want them.
+- Each line carries 50 fF in the bench, where the drawn switch array gives 57 fF to 83 fF of wiring on the row lines and 39 fF on the column lines (switch array note, section Results). The bench drives D from ideal sources, and the input registers or pads that will drive A2 to A0 are not in it.
+- The switch array places each local gate upside down on its slice's latch, without ntaps of its own, and takes its inputs up to Metal3 on the channel's input track (switch array note, section Layout).

@@ -23,38 +23,33 @@ def um(value) -> h.Prefixed:
     return h.Prefixed(number=Decimal(str(value)), prefix=µ)
 
 
-def current_cell(n: int, sizes: dict) -> h.Module:
-    if n not in NAMES:
-        raise ValueError(f"no cell of {n} units; the cells are {sorted(NAMES)}")
-    unit, cascode, switch = sizes["unit"], sizes["cascode"], sizes["switch"]
-    latch, driver = (sizes[name] for name in drive_tables(n))
+class Devices:
+    """Kit transistors added to a module by net name, its internal nets made as they first appear."""
 
-    # ports
-    module = h.Module(name=NAMES[n])
-    nets = {}
-    for name in PORTS:
-        nets[name] = module.add(h.Port(name=name))
+    def __init__(self, name: str, ports: list[str]):
+        self.module = h.Module(name=name)
+        self.nets = {}
+        for port in ports:
+            self.nets[port] = self.module.add(h.Port(name=port))
 
-    def node(name):
-        if name not in nets:
-            nets[name] = module.add(h.Signal(name=name))
-        return nets[name]
+    def node(self, name: str):
+        if name not in self.nets:
+            self.nets[name] = self.module.add(h.Signal(name=name))
+        return self.nets[name]
 
-    def mos(primitive, name, d, g, s, w, l):
+    def mos(self, primitive, name, d, g, s, w, l):
         bulk = "VSS" if primitive is HV_NMOS else "VDDD"
         params = IhpMosHvParams(w=um(w), l=um(l))
-        instance = primitive(params)(d=node(d), g=node(g), s=node(s), b=node(bulk))
-        module.add(instance, name=name)
+        instance = primitive(params)(d=self.node(d), g=self.node(g), s=self.node(s), b=self.node(bulk))
+        self.module.add(instance, name=name)
 
+
+def steering(devices: Devices, n: int, sizes: dict):
+    """The switch pairs of a slice of n units on the net tail, its latch on D and CLK and its driver."""
+    switch = sizes["switch"]
+    latch, driver = (sizes[name] for name in drive_tables(n))
+    mos = devices.mos
     nmos, pmos = HV_NMOS, HV_PMOS
-
-    # unit sources and cascodes
-    # Each unit is its own device rather than m=n, so that the layout's n slices match one to one.
-    for k in range(n):
-        suffix = "" if n == 1 else str(k)
-        src = "src" + suffix
-        mos(nmos, "msrc" + suffix, src, "VBIAS", "VSS", unit["w_um"], unit["l_um"])
-        mos(nmos, "mcas" + suffix, "tail", "VCAS", src, cascode["w_um"], cascode["l_um"])
 
     # switch pairs
     for k in range(n):
@@ -83,4 +78,22 @@ def current_cell(n: int, sizes: dict) -> h.Module:
     mos(nmos, "mgpn", "gp", "qb", "VSWL", wn, ln)
     mos(pmos, "mgnp", "gn", "q", "VSWH", wp, lp)  # gn = not q
     mos(nmos, "mgnn", "gn", "q", "VSWL", wn, ln)
-    return module
+
+
+def current_cell(n: int, sizes: dict) -> h.Module:
+    if n not in NAMES:
+        raise ValueError(f"no cell of {n} units; the cells are {sorted(NAMES)}")
+    unit, cascode = sizes["unit"], sizes["cascode"]
+    devices = Devices(NAMES[n], PORTS)
+    mos, nmos = devices.mos, HV_NMOS
+
+    # unit sources and cascodes
+    # Each unit is its own device rather than m=n, so that the layout's n slices match one to one.
+    for k in range(n):
+        suffix = "" if n == 1 else str(k)
+        src = "src" + suffix
+        mos(nmos, "msrc" + suffix, src, "VBIAS", "VSS", unit["w_um"], unit["l_um"])
+        mos(nmos, "mcas" + suffix, "tail", "VCAS", src, cascode["w_um"], cascode["l_um"])
+
+    steering(devices, n, sizes)
+    return devices.module

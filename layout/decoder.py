@@ -113,12 +113,17 @@ def assign_tracks(nets, pins, above):
     return track, level
 
 
-# CELL
-def decoder_cell(cell, schematic):
-    ports, devices = read_schematic(schematic, cell)
+# GATES
+def draw_gates(canvas, cell, ports, devices, ntaps=True):
+    """The columns of devices drawn into cell, with their channel, rails and taps but no ThickGateOx or pins.
+
+    ntaps as in draw.supply_rails. Returns the Metal1 box of each port, the rails and the cell's extent, in
+    the cell's own coordinates.
+    """
     pairs = columns_of(devices)
-    canvas = draw.Canvas(cell)
-    rect = canvas.rect
+
+    def rect(layer, box):
+        return canvas.rect(layer, box, cell)
 
     # columns
     width = max(max(p.length, n.length) for p, n in pairs) + 0.68
@@ -130,7 +135,8 @@ def decoder_cell(cell, schematic):
     nmos_top = 1.0 + ROW_GAP + wn_max
 
     # NMOS row, which fixes the x of every strip before the channel is known
-    nmos = [draw.device(canvas, "nmosHV", n.width, n.length, x, nmos_top - n.width) for (_, n), x in zip(pairs, column_x)]
+    nmos = [draw.device(canvas, "nmosHV", n.width, n.length, x, nmos_top - n.width, cell=cell)
+            for (_, n), x in zip(pairs, column_x)]
 
     # strips and their nets
     rows = {"P": pmos_sides, "N": nmos_sides}
@@ -218,7 +224,8 @@ def decoder_cell(cell, schematic):
     # channel and PMOS row
     track_y = [nmos_top + CHANNEL_EDGE + i * TRACK_PITCH for i in range(max(tracks, 1))]
     pmos_bottom = track_y[-1] + CHANNEL_EDGE
-    pmos = [draw.device(canvas, "pmosHV", p.width, p.length, x, pmos_bottom) for (p, _), x in zip(pairs, column_x)]
+    pmos = [draw.device(canvas, "pmosHV", p.width, p.length, x, pmos_bottom, cell=cell)
+            for (p, _), x in zip(pairs, column_x)]
     devices_of = {"P": pmos, "N": nmos}
     pmos_top = pmos_bottom + wp_max
     left, right = column_x[0] - 0.62, column_x[-1] + width + 0.62
@@ -245,7 +252,7 @@ def decoder_cell(cell, schematic):
         if pin.row == "G":
             x = gate_x(pin.column)
             contact_y = y - GATE_DROP
-            draw.contact(canvas, x, contact_y, pad=(0.21, 0.29), poly=True)
+            draw.contact(canvas, x, contact_y, pad=(0.21, 0.29), poly=True, cell=cell)
             box = rect("Metal1", (x - 0.105, contact_y - 0.145, x + 0.105, y + 0.145))
         elif pin.row == "P":
             strip = pmos[pin.column].strips[pin.side]
@@ -257,7 +264,7 @@ def decoder_cell(cell, schematic):
             box = rect("Metal1", (x1, strip[3] - 0.1, x2, y + 0.145))
         boxes.setdefault(pin.net, box)
         if not single:
-            draw.via(canvas, pin.x, y, "Metal1", "Metal2", pads=PAD)
+            draw.via(canvas, pin.x, y, "Metal1", "Metal2", pads=PAD, cell=cell)
 
     # tracks
     for net in routed:
@@ -273,7 +280,8 @@ def decoder_cell(cell, schematic):
 
     # rails, taps, NWell and pSD, as in the latch of unit_cell
     pmos_right = column_x[-1] + width
-    vss, vdd, well_top = draw.supply_rails(canvas, left, right, column_x[0], pmos_right, pmos_bottom, pmos_top)
+    vss, vdd, well_top = draw.supply_rails(canvas, left, right, column_x[0], pmos_right, pmos_bottom, pmos_top,
+                                          cell, ntaps)
 
     # supply strips to the rails
     for c in range(len(pairs)):
@@ -293,32 +301,48 @@ def decoder_cell(cell, schematic):
         x = gate_x(c)
         if p.gate == "VDDD":
             y = pmos_bottom - TIE_FROM_ROW
-            draw.contact(canvas, x, y, pad=(0.21, 0.29), poly=True)
+            draw.contact(canvas, x, y, pad=(0.21, 0.29), poly=True, cell=cell)
             rect("Metal1", (x - TIE_WIDTH / 2, y - 0.145, x + TIE_WIDTH / 2, vdd[1] + 0.1))
         elif p.gate == "VSS":
             y = nmos_top + TIE_FROM_ROW
-            draw.contact(canvas, x, y, pad=(0.21, 0.29), poly=True)
+            draw.contact(canvas, x, y, pad=(0.21, 0.29), poly=True, cell=cell)
             rect("Metal1", (x - TIE_WIDTH / 2, vss[3] - 0.1, x + TIE_WIDTH / 2, y + 0.145))
 
-    draw.thick_oxide(canvas, (left, 0.0, right, well_top))
-
     # ports
+    port_boxes = {}
     for port in ports:
         if port == "VDDD":
-            draw.rail_pin(canvas, port, vdd, left)
+            port_boxes[port] = vdd
         elif port == "VSS":
-            draw.rail_pin(canvas, port, vss, left)
+            port_boxes[port] = vss
         elif port in boxes:
-            draw.pin(canvas, port, boxes[port])
+            port_boxes[port] = boxes[port]
         elif port in pieces:
             row, piece = pieces[port][0]
             c, side = piece[0]
-            draw.pin(canvas, port, devices_of[row][c].strips[side])
+            port_boxes[port] = devices_of[row][c].strips[side]
         else:
-            raise ValueError(f"port {port} of {cell} reaches no device")
+            raise ValueError(f"port {port} of {cell.name} reaches no device")
+    return {"ports": port_boxes, "vss": vss, "vdd": vdd, "left": left, "right": right, "top": well_top,
+            "tracks": {net: track_y[track[net]] for net in routed}, "count": len(devices), "track_count": tracks}
+
+
+# CELL
+def decoder_cell(cell, schematic):
+    ports, devices = read_schematic(schematic, cell)
+    canvas = draw.Canvas(cell)
+    gates = draw_gates(canvas, canvas.top, ports, devices)
+    draw.thick_oxide(canvas, (gates["left"], 0.0, gates["right"], gates["top"]))
+
+    # ports
+    for port, box in gates["ports"].items():
+        if port in SUPPLIES:
+            draw.rail_pin(canvas, port, box, gates["left"])
+        else:
+            draw.pin(canvas, port, box)
 
     draw.to_origin(canvas)
-    return canvas, len(devices), tracks
+    return canvas, gates["count"], gates["track_count"]
 
 
 def main():

@@ -14,6 +14,8 @@ LAYERS = {
     "NWell": (31, 0), "ThickGateOx": (44, 0),
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
 VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3"}
@@ -58,6 +60,11 @@ def shift(box, dx, dy):
     return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
 
 
+def mirrored(box, dx, dy):
+    """box of a cell placed upside down at (dx, dy), as Canvas.place with mirror."""
+    return (box[0] + dx, dy - box[3], box[2] + dx, dy - box[1])
+
+
 def um_string(value):
     return f"{snap(value):g}u"
 
@@ -81,8 +88,10 @@ class Canvas:
     def cell(self, name):
         return self.layout.create_cell(name)
 
-    def place(self, cell, x, y, into=None):
-        (into or self.top).insert(db.CellInstArray(cell.cell_index(), db.Trans(dbu(x), dbu(y))))
+    def place(self, cell, x, y, into=None, mirror=False):
+        # mirror turns the cell upside down about its origin before the shift
+        trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, dbu(x), dbu(y))
+        (into or self.top).insert(db.CellInstArray(cell.cell_index(), trans))
 
     def pcell(self, name, params):
         key = (name, tuple(sorted(params.items())))
@@ -253,9 +262,10 @@ def tap_bus(canvas, kind, x1, x2, y, height=1.0):
     return (active[0] + 0.23, active[1] + 0.03, active[2] - 0.23, active[3] - 0.03)
 
 
-def supply_rails(canvas, left, right, pmos_left, pmos_right, pmos_bottom, pmos_top, cell=None):
+def supply_rails(canvas, left, right, pmos_left, pmos_right, pmos_bottom, pmos_top, cell=None, ntaps=True):
     """The VSS rail and its ptaps at y = 0, and the VDDD rail and its ntaps above a PMOS row, in one NWell.
 
+    Without ntaps the rail and the NWell are drawn alone, for a cell whose NWell another cell's ntaps tie.
     Returns the two rails' Metal1 boxes and the top of the NWell.
     """
     # VSS rail and ptaps
@@ -271,7 +281,7 @@ def supply_rails(canvas, left, right, pmos_left, pmos_right, pmos_bottom, pmos_t
     rail_y = pmos_top + 0.80  # NBL.f, ntap nBuLay 0.5 from P+ Activ
     vdd = canvas.rect("Metal1", (left, rail_y + 0.03, right, rail_y + 0.97), cell)
     x = pmos_left + 0.70
-    while x + 1.0 <= pmos_right - 0.70 + 1e-6:
+    while ntaps and x + 1.0 <= pmos_right - 0.70 + 1e-6:
         tap(canvas, "ntap1", x, rail_y, cell=cell)
         x += 3.5
     well_top = rail_y + 1.0 + 1.30
@@ -327,6 +337,11 @@ def pin(canvas, name, box, text_layer="Metal1.text", pin_layer="Metal1.pin"):
     """A port of the top cell, a pin shape over box and a label at its centre."""
     canvas.rect(pin_layer, box)
     label(canvas, name, box, text_layer)
+
+
+def metal_pin(canvas, name, box, metal):
+    """A port on Metal2, Metal3 or Metal4, with the pin and text layers of that metal."""
+    pin(canvas, name, box, text_layer=f"{metal}.text", pin_layer=f"{metal}.pin")
 
 
 def rail_pin(canvas, name, rail, left):

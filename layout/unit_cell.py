@@ -235,8 +235,8 @@ def latch_driver(canvas, sizes, n=1):
     for x in (gp_x, gn_x):
         draw.via(canvas, x, via_y, "Metal1", "Metal2", pads={"Metal1": (0.21, 0.29)}, cell=cell)
 
-    info = {"left": left, "right": right, "vss": vss, "vdd": vdd, "top": well_top,
-            "clk": clk_pad, "d": d_pad, "vswh": pmos[6].strips[0], "vswl": nmos[6].strips[0],
+    info = {"left": left, "right": right, "vss": vss, "vdd": vdd, "top": well_top, "tracks": tracks,
+            "clk": clk_pad, "clk_x": clk_x, "d": d_pad, "vswh": pmos[6].strips[0], "vswl": nmos[6].strips[0],
             "vswh_y": vswh_y, "vswl_y": vswl_y, "gp": (gp_x, via_y), "gn": (gn_x, via_y)}
     return cell, info
 
@@ -287,6 +287,9 @@ def switch_slice(canvas, sizes, n, pitch):
         return draw.shift(box, latch_x, latch_y)
 
     info = {"tails": tails, "top": latch_y + latch["top"], "ioutp": mswp.strips[1], "ioutn": mswn.strips[0],
+            "fill": pair["fill"], "pitch": pitch, "count": n, "gp_x": latch_x + latch["gp"][0],
+            "gn_x": latch_x + latch["gn"][0], "clk_x": latch_x + latch["clk_x"],
+            "tracks": {track: latch_y + y for track, y in latch["tracks"].items()},
             "left": latch_x + latch["left"], "right": latch_x + latch["right"],
             "vss": moved(latch["vss"]), "vdd": moved(latch["vdd"]), "d": moved(latch["d"]), "clk": moved(latch["clk"]),
             "vswh": moved(latch["vswh"]), "vswl": moved(latch["vswl"]),
