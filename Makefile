@@ -39,6 +39,7 @@ netlists: $(HDL21)
 	$(HDL21) generators/bias.py --sizes design/dac8.sizes.toml --out build/netlists
 	$(HDL21) generators/source_array.py --sizes design/dac8.sizes.toml --out build/netlists
 	$(HDL21) generators/decoder.py --out build/netlists
+	$(HDL21) generators/switch_array.py --sizes design/dac8.sizes.toml --out build/netlists
 
 layout:
 	mkdir -p build/gds
@@ -52,6 +53,7 @@ layout:
 	klayout -zz -r layout/decoder.py -rd cell=column_decoder -rd out=build/gds/column_decoder.gds
 	klayout -zz -r layout/decoder.py -rd cell=local_gate -rd out=build/gds/local_gate.gds
 	klayout -zz -r layout/decoder.py -rd cell=dummy_decoder -rd out=build/gds/dummy_decoder.gds
+	klayout -zz -r layout/switch_array.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/switch_array.gds
 
 # SIGN-OFF
 signoff:
