@@ -28,31 +28,45 @@ xcolumns D4 D3 D2 COLUMN1 COLUMN2 COLUMN3 COLUMN4 COLUMN5 COLUMN6 COLUMN7 VDDD 0
 xdummy D0 D1 lsb0 lsb1 VDDD 0 dummy_decoder
 
 * LINE WIRES
-* An estimate of the array's Metal2, about 250 um at 0.2 fF/um on each line.
-crow1 ROW1 0 50f
-crow2 ROW2 0 50f
-crow3 ROW3 0 50f
-crow4 ROW4 0 50f
-crow5 ROW5 0 50f
-crow6 ROW6 0 50f
-crow7 ROW7 0 50f
-ccolumn1 COLUMN1 0 50f
-ccolumn2 COLUMN2 0 50f
-ccolumn3 COLUMN3 0 50f
-ccolumn4 COLUMN4 0 50f
-ccolumn5 COLUMN5 0 50f
-ccolumn6 COLUMN6 0 50f
-ccolumn7 COLUMN7 0 50f
+* Each line's wiring in the switch array, its capacitance to ground and to other nets summed from the
+* extracted switch_array of the record run of commit b8ae39d and rounded up. The latch inputs below add
+* the gates.
+crow1 ROW1 0 57f
+crow2 ROW2 0 70f
+crow3 ROW3 0 72f
+crow4 ROW4 0 77f
+crow5 ROW5 0 79f
+crow6 ROW6 0 84f
+crow7 ROW7 0 81f
+ccolumn1 COLUMN1 0 40f
+ccolumn2 COLUMN2 0 40f
+ccolumn3 COLUMN3 0 40f
+ccolumn4 COLUMN4 0 40f
+ccolumn5 COLUMN5 0 40f
+ccolumn6 COLUMN6 0 40f
+ccolumn7 COLUMN7 0 40f
 
-* LATCH INPUT
-* The D input of a cell's latch, the gates of mdp1 and mdn1 at the sizes file's latch sizes.
+* LATCH INPUTS
+* The D input of a cell's latch, the gates of mdp1 and mdn1. Each slice's latch is sized for its own
+* switch pairs, so a local gate drives the latch of a cell of 4 units, and the dummy decoder's outputs
+* those of the cells of 1 and 2 units.
 .subckt latch_input d vddd
+xn 0 d 0 0 sg13_hv_nmos w={wn_latch_4u} l={ln_latch_4u}
+xp vddd d vddd vddd sg13_hv_pmos w={wp_latch_4u} l={lp_latch_4u}
+.ends
+
+.subckt latch_input_1u d vddd
 xn 0 d 0 0 sg13_hv_nmos w={wn_latch} l={ln_latch}
 xp vddd d vddd vddd sg13_hv_pmos w={wp_latch} l={lp_latch}
 .ends
 
-xload0 lsb0 VDDD latch_input
-xload1 lsb1 VDDD latch_input
+.subckt latch_input_2u d vddd
+xn 0 d 0 0 sg13_hv_nmos w={wn_latch_2u} l={ln_latch_2u}
+xp vddd d vddd vddd sg13_hv_pmos w={wp_latch_2u} l={lp_latch_2u}
+.ends
+
+xload0 lsb0 VDDD latch_input_1u
+xload1 lsb1 VDDD latch_input_2u
 
 * ARRAY
 * The cell in row i and column j takes row[i], row[i+1] and column[j]. row[0] is high, row[8] low, and

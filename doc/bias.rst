@@ -17,16 +17,16 @@ The block has three bias branches, each of at most 4 I_u, and the two rail follo
   * refdrv, the driver's limit: an nmos diode from VDDD (1.425 µm by 0.7 µm) runs near 0.3 V of overdrive, so its source sits at VDDD less the threshold at the VSWL level and 0.3 V, the driver's limit of the tool. A pmos replica of the follower at the follower's density hangs from it, so the follower puts VSWL on that node.
   * refoff, the switch's off level: a long nmos diode (1.91 µm by 10 µm) fed from the VDDD mirror. It binds at ff only.
 
-- Followers, on VDDD. Each rail has two pmos source followers (40 fingers of 10 µm by 0.5 µm, wells tied to the rail) and a pmos current source of 48 fingers that pulls it up. The pull-ups mirror a VDDD mirror leg of I_u, which gives the tool's follower_bias_ua of 1.08 mA. Of two followers on one rail the one with the lower gate carries the current, so VSWH is the lower of equation 16 and VDDD − 0.3 V, and VSWL the lower of the off level and the driver's limit, as in the tool's gate_biases.
+- Followers, on VDDD. Each rail has two pmos source followers (40 fingers of 10 µm by 0.5 µm, wells tied to the rail) and a pmos current source of 55 fingers that pulls it up. The pull-ups mirror a VDDD mirror leg of I_u, which gives the tool's follower_bias_ua of 1.23 mA. Of two followers on one rail the one with the lower gate carries the current, so VSWH is the lower of equation 16 and VDDD − 0.3 V, and VSWL the lower of the off level and the driver's limit, as in the tool's gate_biases.
 - Follower gates. Each gate has 2 pF of nmos capacitance to VSS (10 fingers of 10 µm by 5 µm), so that the followers' gate-source capacitance does not drag the gates with the rail. In a schematic trial of an earlier revision of the references, with ideal 2 pF on the gates, the error of the rails at the next falling edge fell from 13.6 mV to 9.8 mV on VSWH and from 14.9 mV to 11.5 mV on VSWL.
-- rail_decap. 28 nmos capacitors of 10 fingers of 10 µm by 5 µm on each rail, gates on the rail and the rest on VSS. Each rail has 14,000 µm² of gate against the tool's decoupling_pf of 53.87 pF, which is the worst step charge over 25 mV. The generator counts on 3.9 fF/µm², under the least density of 4.03 fF/µm² that the model gives at 1.78 V.
+- rail_decap. 32 nmos capacitors of 10 fingers of 10 µm by 5 µm on each rail, gates on the rail and the rest on VSS. Each rail has 16,000 µm² of gate against the tool's decoupling_pf of 61.37 pF, which is the worst step charge over 25 mV. The generator counts on 3.9 fF/µm², under the least density of 4.03 fF/µm² that the model gives at 1.78 V.
 
 We chose pmos followers with pmos current-source pull-ups for both rails.
 
 - An nmos follower from VDDD can't reach VSWH. At 2.70 V it would need its gate near 3.7 V, above VDDD at ss.
 - A pmos follower sinks without limit, which is what VSWL needs when the gates fall. It sources only its pull-up's current.
-- For VSWH the charge of the rising gates comes from the decoupling, which holds the edge's sag under 25 mV by the tool's sizing. The pull-up then recharges the rail with up to 1.08 mA, four times the average current of a code pattern that switches every cell in every period.
-- A flipped voltage follower would also source actively, but its loop would see the 54 pF rail as a load pole and need compensation. The plain follower meets the 50 mV of R4 with 10 mV on VSWH, so we kept it.
+- For VSWH the charge of the rising gates comes from the decoupling, which the tool sizes for a sag of 25 mV at the edge. The pull-up then recharges the rail with up to 1.23 mA, four times the average current of a code pattern that switches every cell in every period.
+- A flipped voltage follower would also source actively, but its loop would see the 61 pF rail as a load pole and need compensation. The plain follower meets the 50 mV of R4 with 13 mV on VSWH in the record run of commit b8ae39d, so we kept it.
 
 .. list-table:: Ports of bias
    :header-rows: 1
@@ -108,10 +108,10 @@ The unit devices and cascode replicas take W_u, L_u and the cascode's size from 
    * - VDDD mirror leg and column sources
      - pmos
      - 3.5 × 0.5 and 2.625 × 0.5
-     - 1 each
+     - 1 and 2
    * - tail replica, headroom diode, follower replica
      - pmos
-     - 4.5 × 2, 1.5 × 1, 2.185 × 0.5
+     - 4.5 × 2, 1.5 × 1, 1.915 × 0.5
      - 1 each
    * - followers
      - pmos
@@ -120,7 +120,7 @@ The unit devices and cascode replicas take W_u, L_u and the cascode's size from 
    * - pull-ups
      - pmos
      - 10 × 0.5
-     - 2 devices of 48 fingers
+     - 2 devices of 55 fingers
    * - gate decoupling
      - nmos
      - 10 × 5
@@ -129,7 +129,7 @@ The unit devices and cascode replicas take W_u, L_u and the cascode's size from 
 Currents
 --------
 
-These currents are from the bias bench on the extracted cells. The branch currents are the drain currents of the devices that join each branch to its supply, which the bench's post script reads from the run.
+These currents are from the bias bench on the extracted cells, in the record run of commit b8ae39d (``.ci/run`` on a clean clone, on two cores). The branch currents are the drain currents of the devices that join each branch to its supply, which the bench's post script reads from the run.
 
 .. list-table:: Currents per supply
    :header-rows: 1
@@ -155,26 +155,26 @@ These currents are from the bias bench on the extracted cells. The branch curren
      - 3.02
      - 3.11
    * - VDDD, pull-up of VSWH (µA)
-     - 1,023
-     - 991
-     - 1,043
+     - 1,170
+     - 1,126
+     - 1,194
    * - VDDD, pull-up of VSWL (µA)
-     - 1,061
-     - 1,065
-     - 1,064
+     - 1,216
+     - 1,220
+     - 1,219
    * - VDDD, whole block (µA)
-     - 2,116
-     - 2,087
-     - 2,139
+     - 2,418
+     - 2,378
+     - 2,445
 
-The analog bias current stays under the plan's 0.13 mA even if the reference branch on VDDD is counted with it. The pull-up of VSWH has 0.3 V at ss and reads 7 % under the pull-up of VSWL there, at the edge of saturation.
+The analog bias current stays under the plan's 0.13 mA even if the reference branch on VDDD is counted with it. The pull-up of VSWH has 0.28 V at ss and reads 8 % under the pull-up of VSWL there, at the edge of saturation.
 
 Layout
 ------
 
 layout/bias.py places the nmos devices in a row over a ptap bus and the pmos devices in a row of six wells under their ntap buses, one well for each body net (VDDA, the tail replica, the follower replica, VDDD, VSWH and VSWL). A channel between the rows holds one Metal3 track for each net. Every terminal reaches its track by a vertical stub, Metal2 from the nmos row and Metal4 from the pmos row, so the stubs never meet. The ports are Metal1 pads at the channel's left end. layout/rail_decap.py stacks the capacitors in rows of two devices for each rail, VSWH on the left, with a ptap bus under every row. Metal2 spines join the gate bars of each rail and the ptap buses.
 
-.. list-table:: Layouts with the present sizes
+.. list-table:: Layouts with the present sizes, in the record run of commit b8ae39d
    :header-rows: 1
 
    * - cell
@@ -186,12 +186,12 @@ layout/bias.py places the nmos devices in a row over a ptap bus and the pmos dev
      - 42
      - 322.6 × 37.5
      - 12,090
-     - 1,155
+     - 1,200
    * - rail_decap
-     - 56
-     - 224.9 × 180.1
-     - 40,497
-     - 3,755
+     - 64
+     - 224.9 × 205.6
+     - 46,231
+     - 4,291
 
 DRC, LVS, extraction and the rebuilt comparisons pass for both cells. The layouts also pass DRC and LVS with the halved unit length of the half_unit_length fault.
 
@@ -204,7 +204,7 @@ The rails bench (benches/rails.sp) drives the 65 switch pairs of the converter (
 
 The rail rows alone would pass if the cells never switched, or switched before the sample of the quiet rails at 2.9 ns. The row rails_step therefore takes the IOUTP current at the judging edge less its current at 2.9 ns, and holds that step within 1 % of 255 I_u.
 
-The unit, switching and cell4 benches also take VCAS, VSWH and VSWL from an instance of bias fed with 4 I_u at IREF, so the cell rows hold at the levels in the table below (doc/unit_cell.rst and doc/cells.rst).
+The unit, switching and cell4 benches also take VCAS, VSWH and VSWL from an instance of bias fed with 4 I_u at IREF, so the cell rows hold at the levels in the table below (see the unit_cell datasheet and the note Current cells of 2 and 4 units).
 
 .. list-table:: Rows of the bias block and the rails
    :header-rows: 1
@@ -221,19 +221,19 @@ The unit, switching and cell4 benches also take VCAS, VSWH and VSWL from an inst
      - 18.99
    * - bias_vswh, VSWH against its target (mV)
      - ≤ 50
-     - 5.08
-     - 1.00
-     - 7.16
+     - 12.08
+     - 17.95
+     - 25.67
    * - bias_vswl, VSWL against its target (mV)
      - ≤ 50
-     - 3.43
-     - 2.36
-     - 9.92
+     - 0.37
+     - 4.84
+     - 4.66
    * - bias_unit_current, I_u of a unit cell (%)
      - ≤ 1
      - 0.028
      - 0.020
-     - 0.030
+     - 0.031
    * - bias_branches, worst branch (I_u)
      - ≤ 4
      - 3.52
@@ -244,30 +244,28 @@ The unit, switching and cell4 benches also take VCAS, VSWH and VSWL from an inst
      - 58.99
      - 58.80
      - 59.14
-   * - rail_decoupling, least decoupling over 53.87 pF (%)
+   * - rail_decoupling, least decoupling over 61.37 pF (%)
      - ≥ 0
-     - 17.1
-     - 11.4
-     - 22.6
+     - 17.5
+     - 11.8
+     - 23.0
    * - rails_vswh, VSWH at the next falling edge (mV)
      - ≤ 50
      -
-     - 10.10
+     - 12.98
      -
    * - rails_vswl, VSWL at the next falling edge (mV)
      - ≤ 50
      -
-     - 12.56
+     - 15.55
      -
    * - rails_step, IOUTP step against 255 I_u (%)
      - ≤ 1
      -
-     - 0.012
+     - 0.014
      -
 
-These values come from ``signoff run build/scratch/bias.toml --only drc,lvs,pex,spec,rebuilt`` on the extracted cells, in the work tree of commit 041e3e1 with the files of these cells added, except rails_step, which comes from the record run of doc/unit_cell.rst. The record run gave the same values for the other rows to the digits shown. The scratch configuration includes signoff/dac8.limits.toml and adds the current cells, these cells, their benches and rows. Its converter rows fail there, because the static bench does not exist yet.
-
-A whole ``signoff run signoff/dac8.toml`` in the same work tree, with the decoders of the same date, gave the same values. It ended SIGNOFF OPEN, with only the converter rows of signoff/pending failing.
+These values come from the record run of commit b8ae39d on the extracted cells.
 
 .. list-table:: Lines at each corner in the same run, against [bias_corner] of the sizes file (V)
    :header-rows: 1
@@ -280,25 +278,25 @@ A whole ``signoff run signoff/dac8.toml`` in the same work tree, with the decode
    * - tt, 3.3 V, 27 °C
      - 1.2149
      - 2.0527 (2.053)
-     - 2.8349 (2.840)
-     - 2.0836 (2.087)
+     - 2.8521 (2.840)
+     - 2.0866 (2.087)
    * - ss, 3.0 V, 85 °C
      - 1.2934
      - 2.1886 (2.192)
-     - 2.6990 (2.700)
-     - 1.7814 (1.779)
+     - 2.7180 (2.700)
+     - 1.7838 (1.779)
    * - ff, 3.6 V, −40 °C
      - 1.1418
      - 1.9160 (1.897)
-     - 2.7262 (2.719)
-     - 2.1861 (2.196)
+     - 2.7447 (2.719)
+     - 2.2007 (2.196)
 
-The rails bench also reports the currents of the step at ss. In the record run IOUTP carried 0.001 µA before the step and 2,000.23 µA at the judging edge, against 255 I_u = 2,000.0 µA. The switch array drew 0.96 pC from VSWH and returned 1.01 pC to VSWL over the period after the step, 192 µA and 201 µA on average. The tool's linear model predicts 1.35 pC and 1.16 pC for the same step, so the decoupling sized from it is conservative. Over that period the bias block drew 2,094 µA from VDDD (2,087 µA before the step) and the cells' latches 799 µA. The rails moved by at most 13.6 mV (VSWH) and 14.4 mV (VSWL).
+The rails bench also reports the currents of the step at ss. In the record run IOUTP carried 0.0003 µA before the step and 2,000.27 µA at the judging edge, against 255 I_u = 2,000.0 µA. The switch array drew 1.42 pC from VSWH and returned 1.49 pC to VSWL over the period after the step, 283 µA and 298 µA on average. The tool predicts 1.534 pC on each rail for the same step, so the decoupling sized from it is conservative. Over that period the bias block drew 2,389 µA from VDDD (2,378 µA before the step) and the cells' latches 2,123 µA. The rails moved by at most 18.2 mV (VSWH) and 20.0 mV (VSWL).
 
 Open points
 -----------
 
 - The rows are plain corners. A Monte Carlo of the bias bench on the schematic (``signoff sim build/scratch/bias.toml bias --schematic --corner tt --samples 300``) gave a spread of 5.5 mV on VCAS, 12.6 mV on VSWH and 8.7 mV on VSWL, with worst errors of 15.3 mV, 48.1 mV and 28.9 mV. Runs of 60 seeds with mismatch in one group of devices at a time put 11 mV of the VSWH spread on the VDDD mirror (its leg and the column source of refeq), whose current error the two diodes of refeq turn into voltage. Larger mirror devices would cut it, but the pull-ups share the mirror's length, so they would grow too.
-- rail_decap takes 40,500 µm², about twice the analog area of the cost model. Its size follows the tool's decoupling_pf, which the rails bench shows to be conservative.
-- VCAS is furthest from its target at ff, 19 mV above equation 15.
+- rail_decap takes 46,200 µm², about twice the analog area of the cost model. Its size follows the tool's decoupling_pf, which the rails bench shows to be conservative.
+- VSWH is furthest from its target at ff, 25.7 mV above it, and VCAS 19 mV above equation 15 there.
 - The bias rows hold the block with one unit cell. The gate line with the array's 256 gates behind the gate-line nmos is not simulated yet.

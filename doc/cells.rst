@@ -6,7 +6,7 @@ cell_2u is the binary cell of 2 I_u and cell_4u the unary cell of 4 I_u of the 8
 Circuit
 -------
 
-- The ports and their order are those of unit_cell (see unit_cell.rst). IOUTP carries n I_u when D is high.
+- The ports and their order are those of unit_cell (unit_cell datasheet, section Circuit). IOUTP carries n I_u when D is high.
 - Source msrc\ *k* sinks I_u through its cascode mcas\ *k* into the common tail, for k from 0 to n − 1. Its drain is the net src\ *k*.
 - The switch fingers mswp\ *k* and mswn\ *k* share the gates gp and gn and steer the tail to IOUTP or IOUTN.
 - The latch and driver are those of unit_cell with every width scaled by the tool for the slice's n switch pairs, as the next section describes. Their devices and nets keep unit_cell's names.
@@ -16,7 +16,7 @@ The generator is generators/current_cell.py, and ``make netlists`` writes build/
 Sizes
 -----
 
-The sources, cascodes and switches use the unit's sizes from design/dac8.sizes.toml, so the table in unit_cell.rst holds for them. The gate voltages VCAS, VSWH and VSWL are the unit's too. The latch and driver of each cell come from tables of their own, [latch_2u] and [driver_2u] in cell_2u and [latch_4u] and [driver_4u] in cell_4u.
+The sources, cascodes and switches use the unit's sizes from design/dac8.sizes.toml, so the sizes table of the unit_cell datasheet holds for them. The gate voltages VCAS, VSWH and VSWL are the unit's too. The latch and driver of each cell come from tables of their own, [latch_2u] and [driver_2u] in cell_2u and [latch_4u] and [driver_4u] in cell_4u.
 
 Latch and driver
 ----------------
@@ -66,7 +66,7 @@ The lengths stay at unit_cell's, 0.45 µm for the nmos and 0.4 µm for the pmos.
 
 tests/test_drive.py checks the rule on a second deck, built from the generated netlists in cells/ rather than the tool's own. It runs the three cells at tt on ideal lines and times the gate edge from the falling edge of CLK, through latch and driver. cell_2u's slowest edge came 0.2 % faster than unit_cell's and cell_4u's 4.0 % slower. Regenerated with unit_cell's latch and driver, as the cells were before, cell_2u came 11.7 % slower and cell_4u 33 % slower, and the test holds both past the tolerance.
 
-The larger drivers move more charge on the rails, and the tool sizes the rails from each slice's own latch and driver (doc/sizing.rst). The decoupling of each rail grew from 53.87 pF to 61.37 pF, and the followers' bias from 1.08 mA to 1.23 mA.
+The larger drivers move more charge on the rails, and the tool sizes the rails from each slice's own latch and driver (Sizing method, section Switch rails). The decoupling of each rail grew from 53.87 pF to 61.37 pF, and the followers' bias from 1.08 mA to 1.23 mA.
 
 Layout
 ------
@@ -79,7 +79,7 @@ Layout
 
 The n source drains are alike, so the extraction would name them in any order. We label them in the top cell with the schematic's names (src0 and src1 in cell_2u, src0 to src3 in cell_4u, src in unit_cell), so that LVS and the benches use those.
 
-.. list-table:: Layouts with the present sizes
+.. list-table:: Layouts with the present sizes, in the record run of commit b8ae39d
    :header-rows: 1
 
    * - cell
@@ -125,36 +125,36 @@ benches/cell4.sp holds unit_cell and cell_4u side by side. The gate line comes f
      - ff
    * - cell4_z_lsb, impedance per LSB (MΩ, R8)
      - ≥ 16
-     - 16,118
-     - 15,131
-     - 13,830
+     - 16,119
+     - 15,308
+     - 14,062
    * - cell4_unit_current, current per unit against I_u (%)
      - ≤ 1
      - 0.096
      - 0.110
-     - 0.087
+     - 0.086
    * - cell4_saturation, least saturation margin (V)
      - ≥ 0.1
-     - 0.537
-     - 0.268
-     - 0.607
+     - 0.551
+     - 0.283
+     - 0.622
    * - cell4_current, current per unit against unit_cell (%)
      - ≤ 0.5
      - 3.5e-13
-     - 3.5e-13
-     - 2.1e-12
+     - 1.4e-12
+     - 1.4e-12
    * - cell4_source_drain, worst source drain against unit_cell (mV)
      - ≤ 20
-     - 2.2e-13
-     - 8.7e-12
-     - 4.4e-13
+     - 6.0e-11
+     - 7.8e-10
+     - 1.9e-11
    * - cell4_tail, tail against unit_cell (mV)
      - ≤ 20
-     - 3.8e-11
-     - 2.9e-10
-     - 1.7e-11
+     - 2.3e-9
+     - 2.5e-8
+     - 7.5e-10
 
-These values come from the record run of doc/unit_cell.rst, on the extracted cells. The corners are plain, without mismatch, so the two cells differ only by their wiring, and they agree to the solver's precision. The saturation margins of cell_4u equal those of unit_cell to the microvolt, and the least of them is the cascode's at ss (doc/unit_cell.rst gives all three).
+These values come from the record run of commit b8ae39d (``.ci/run`` on a clean clone, on two cores), on the extracted cells. The corners are plain, without mismatch, so the two cells differ only by their wiring, and they agree to the solver's precision. The saturation margins of cell_4u equal those of unit_cell to the microvolt, and the least of them is the cascode's at ss (the unit_cell datasheet gives all three).
 
 The rows catch the failure of R2. We cut a copy of the cell_4u schematic to one switch pair of unit width for all four units and ran the bench with ``signoff sim --schematic``, on commit 8d7f1d2 with bench sources for VCAS, VSWH and VSWL. The tail then sat 126 mV, 150 mV and 100 mV away from unit_cell's at tt, ss and ff, and the source drains 2.7 mV to 4.1 mV away. The current per unit moved by less than 0.005 %, so the tail row is the one that catches it.
 
@@ -163,11 +163,11 @@ The rows cell4_unit_current and cell4_saturation catch a stack that has left sat
 Switching
 ---------
 
-The switching bench (benches/switching.sp) runs cell_2u and cell_4u beside unit_cell at 200 MHz, each with its own D source and outputs and the common CLK, on one bias block and one rail_decap. The D sources share one pattern, so the three cells switch together. The bench prints each figure of unit_cell's switching rows (doc/unit_cell.rst) for each cell, with the prefix cell2\_ or cell4\_ for the larger ones, and the rows cell2_switch_* and cell4_switch_* of signoff/dac8.toml judge them.
+The switching bench (benches/switching.sp) runs cell_2u and cell_4u beside unit_cell at 200 MHz, each with its own D source and outputs and the common CLK, on one bias block and one rail_decap. The D sources share one pattern, so the three cells switch together. The bench prints each figure of unit_cell's switching rows (unit_cell datasheet, section Sign-off) for each cell, with the prefix cell2\_ or cell4\_ for the larger ones, and the rows cell2_switch_* and cell4_switch_* of signoff/dac8.toml judge them.
 
 The three cells share a deck because the bias block (347 extracted devices) and rail_decap (640) set its run time, not the cells. Run at the same time on this machine, the deck of unit_cell alone took 261 s of ngspice at tt and the deck of all three 315 s, 21 % more, where a deck for each cell would have tripled the time.
 
-.. list-table:: Switching rows of the larger cells, ``signoff sim`` on the extracted cells
+.. list-table:: Switching rows of the larger cells in the record run of commit b8ae39d
    :header-rows: 1
 
    * - row
@@ -216,6 +216,6 @@ The three cells share a deck because the bias block (347 extracted devices) and 
      - 1.65
      - 0.88
 
-These values come from ``signoff sim signoff/dac8.toml switching`` at each corner in the work tree of commit 39e19ad with the sizes and cells of this section. The steering and hold figures are shares of each cell's own current.
+These values come from the record run of commit b8ae39d on the extracted cells. The steering and hold figures are shares of each cell's own current. The first run of this deck, ``signoff sim signoff/dac8.toml switching`` at each corner in the work tree of commit 39e19ad with the sizes and cells of this section, gave the same values to the digits shown.
 
-The three cells load the shared rails together, so unit_cell's own rows read higher in this deck than alone. At tt its gate high level sat 1.06 mV from the quiet VSWH against 0.18 mV in unit_cell's deck alone on the same cells, and its steering figure was 6.5e-4 % against 1.2e-4 %.
+The three cells load the shared rails together, so unit_cell's own rows read higher in this deck than alone. At tt in the record run its gate high level sat 1.06 mV from the quiet VSWH and its steering figure was 6.5e-4 %. In unit_cell's deck alone on the same cells, in the work tree of commit 39e19ad, they were 0.18 mV and 1.2e-4 %.

@@ -169,7 +169,7 @@ Layout
 
 Every port is a Metal1 label over a pin shape in the top cell. Inputs sit on a gate contact in the channel, outputs on their drop or crossing strip, and VDDD and VSS at the left end of their rails.
 
-.. list-table:: Layouts
+.. list-table:: Layouts in the record run of commit b8ae39d
    :header-rows: 1
 
    * - cell
@@ -211,8 +211,8 @@ Bench
 benches/decoder.sp holds the extracted row_decoder and column_decoder, the 63 local gates of the array wired as above, and dummy_decoder.
 
 - CLK would rise every 5 ns. Bench sources change the code 0.5 ns after each rising edge, the latest that the plan allows, with 100 ps ramps. The six MSBs count from 0 up to 63 and wrap to 0, so every code follows its neighbour and the wrap changes all 63 outputs at once. D1 and D0 count along.
-- Each ON and each dummy output drives a copy of the latch's D input, the gates of mdp1 and mdn1 at the sizes file's latch sizes. signoff notes these two kit devices as devices that are in no layout, because they are bench fixtures.
-- Each line carries 50 fF for its wire across the array, an estimate of about 250 µm of Metal2 at 0.2 fF/µm until the array is drawn.
+- Each ON drives a copy of the D input of the latch of a cell of 4 units, the gates of mdp1 and mdn1 at the sizes of [latch_4u], and ON0 and ON1 those of [latch] and [latch_2u], since each slice's latch is sized for its own switch pairs. signoff notes these kit devices as devices that are in no layout, because they are bench fixtures.
+- Each line carries its wiring in the switch array, the capacitance of the line in the extracted switch_array of the record run of commit b8ae39d to ground and to other nets, summed and rounded up to whole femtofarads. The row lines carry 57 fF to 84 fF and the column lines 40 fF.
 - The transient runs with a step of at most 20 ps and is read on a 10 ps grid. It uses the KLU solver. At ff and −40 °C, Sparse 1.3 took about sixty times longer to factor the same matrices, and a run took about 18 minutes instead of 4.
 
 The bench prints these figures.
@@ -245,26 +245,26 @@ Rows
      - 1.80
    * - decoder_settling, worst local-gate output (ns)
      - ≤ 2.0
-     - 0.72
-     - 0.97
-     - 0.55
+     - 0.85
+     - 1.16
+     - 0.65
    * - dummy_decoder_settling, worst dummy output (ns)
      - ≤ 2.0
-     - 0.38
-     - 0.50
-     - 0.29
+     - 0.42
+     - 0.56
+     - 0.33
    * - worst decoder line (ns), no bound
      -
-     - 0.72
-     - 1.00
-     - 0.55
+     - 0.81
+     - 1.14
+     - 0.58
 
-These values come from ``signoff run build/scratch/decoder.toml --only drc,lvs,pex,spec,rebuilt`` on the extracted cells, in the work tree of commit f561664 with the files of these cells added. The scratch configuration includes signoff/dac8.limits.toml and adds the four cells, the decoder bench, these rows and their [[rebuilt]] entries. The limits file's other rows fail there, because the scratch configuration holds none of their benches. The spec check took 158 s for the three corners, run side by side. A whole ``signoff run signoff/dac8.toml`` in the same work tree gave the same values, with SIGNOFF OPEN for the converter rows that signoff/pending lists.
+These values come from ``signoff sim signoff/dac8.toml decoder`` at the three corners, on the extracted cells, in the work tree of commit b8ae39d with the bench's loads of this note. In the record run of commit b8ae39d the bench still had the unit slice's latch on every output and 50 fF on every line, and read 0.72, 0.97 and 0.55 ns for decoder_settling at tt, ss and ff. The larger latches and the drawn wiring thus add about 0.2 ns at ss.
 
-The sample margin is half the supply at every corner, so every sampled output sits at its rail. The slowest output at every corner is that of cell 0. At ss it is slowest at the wrap from 63 to 0, where its ON falls only once both ROW1 and COLUMN1 have fallen and its AOI21 has pulled up through two pmos in series. The slowest lines at ss are ROW1 and COLUMN1 rising, where a line buffer's pmos charges the whole line. The worst settling leaves about half of the 2 ns at ss.
+The sample margin is half the supply at every corner, so every sampled output sits at its rail. The slowest output at tt and ff is that of cell 0, and at ss that of cell 39. With the unit slice's loads, cell 0 was slowest at the wrap from 63 to 0, where its ON falls only once both ROW1 and COLUMN1 have fallen and its AOI21 has pulled up through two pmos in series. We have not looked at the new runs' waveforms for the edge that sets cell 39 at ss. The worst settling leaves more than 0.8 ns of the 2 ns at ss.
 
 Open points
 -----------
 
-- Each line carries 50 fF in the bench, where the drawn switch array gives 57 fF to 83 fF of wiring on the row lines and 39 fF on the column lines (switch array note, section Results). The bench drives D from ideal sources, and the input registers or pads that will drive A2 to A0 are not in it.
+- The bench drives D from ideal sources, and the input registers or pads that will drive A2 to A0 are not in it.
 - The switch array places each local gate upside down on its slice's latch, without ntaps of its own, and takes its inputs up to Metal3 on the channel's input track (switch array note, section Layout).

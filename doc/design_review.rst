@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan of the project was reviewed once before any design work. Every fault below was fixed in the plan, and none eased a requirement or a limit. This table tracks each finding through to the test or run that covers it in this repository. A row whose part is not built yet says so.
+The plan of the project was reviewed once before any design work, and its static bench once more after the timing study. Every fault below was fixed in the plan, and none eased a requirement or a limit. This table tracks each finding through to the test or run that covers it in this repository. A row whose part is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan of the project was reviewed once before any design work. Every fault be
      - high
      - unit_cell ran its cascode and switch at a quarter of a unary cell's current density, so the switch low level and the impedance proved there did not hold in the array.
      - A cell of n units is an exact n-fold copy of the LSB slice, with n sources, n cascode fingers and n switch fingers.
-     - cell_2u and cell_4u come from the same generator and layout script as unit_cell, and sign off in signoff/dac8.toml. The project's rows cell4_current, cell4_source_drain and cell4_tail hold the 4-unit cell's current per unit and bias points to unit_cell's at every corner, and cell4_unit_current and cell4_saturation hold its current per unit to I_u and its stack in saturation, as unit_current and unit_saturation do for unit_cell. A copy of cell_4u cut to one switch pair moved the tail by 100 to 150 mV against the 20 mV bound (doc/cells.rst).
+     - cell_2u and cell_4u come from the same generator and layout script as unit_cell, and sign off in signoff/dac8.toml. The project's rows cell4_current, cell4_source_drain and cell4_tail hold the 4-unit cell's current per unit and bias points to unit_cell's at every corner, and cell4_unit_current and cell4_saturation hold its current per unit to I_u and its stack in saturation, as unit_current and unit_saturation do for unit_cell. A copy of cell_4u cut to one switch pair moved the tail by 100 to 150 mV against the 20 mV bound (Current cells of 2 and 4 units).
    * - R3
      - medium
      - The analog current counted the output currents and IREF twice.
@@ -31,17 +31,17 @@ The plan of the project was reviewed once before any design work. Every fault be
      - medium
      - VSWH from a 31.4 µA bias branch sagged by about 0.2 V after a 0 to 255 step.
      - VSWH and VSWL come from low-impedance followers on VDDD with at least 10 pF of decoupling.
-     - The bias block drives VSWH and VSWL from pmos source followers on VDDD with a pull-up of about 1 mA each, and rail_decap holds about 54 pF on each rail. The project's rows rails_vswh and rails_vswl hold both rails within 50 mV by the next falling edge after a 0 to 255 step of all 65 cells at ss and 3.0 V, rails_step proves that the step took place, and rail_decoupling holds the decoupling to the tool's figure (doc/bias.rst).
+     - The bias block drives VSWH and VSWL from pmos source followers on VDDD with a pull-up of about 1.2 mA each, and rail_decap holds about 61 pF on each rail, the tool's figure since each slice's latch and driver are sized for its own switch pairs. The project's rows rails_vswh and rails_vswl hold both rails within 50 mV by the next falling edge after a 0 to 255 step of all 65 cells at ss and 3.0 V, rails_step proves that the step took place, and rail_decoupling holds the decoupling to the tool's figure (Bias block and switch rails).
    * - R5
      - high
      - The CI budget did not close.
      - The dynamic benches are budgeted at three corners, and the static and dynamic lines are timed before the top is integrated.
-     - Open. doc/timing.rst times the static sweep and the 64-sample transient on a stand-in of the whole converter at schematic level. The corrected budget comes to about 97 minutes on 2 cores against the 60 allowed, mostly from 32 static runs of about 4 minutes each. The sweep also converges through the decoders only with KLU and a shunt. The static bench has to be planned again before the top is integrated. doc/unit_cell.rst records the time of each sign-off check.
+     - Open. Timing of the converter's benches times the static sweep and the 64-sample transient on a stand-in of the whole converter at schematic level, which gave about 97 minutes on 2 cores against the 60 allowed. The plan's second round then planned the static bench again (R11 to R14). The record run of commit b8ae39d took 44.6 minutes on 2 cores without the top, which leaves about 15 minutes for the static and dynamic benches and the top's checks (Timing of the converter's benches, section Arrays and sized drivers).
    * - R6
      - medium
      - With the gate held at a fixed voltage, halving L raised σ/I by only √2, so the planted fault was often missed.
      - The unit bench feeds its gate line from a diode of 64 kit devices at W_u and L_u with mm_ok = 0, fed with 64 I_u.
-     - benches/unit.sp and the fault half_unit_length in signoff/dac8.toml. doc/unit_cell.rst gives both margins of the unit bench on the same 60 seeds, and ``similar-cells check dac8`` prints both margins of one unit device (doc/sizing.rst). In the record run of commit 29e5cf0 the sized design meets 0.85 % at every corner, with 0.798 % at ff. The record run of commit c67afdf read 0.870 % at ff, and doc/unit_cell.rst explains why the same seeds moved.
+     - benches/unit.sp and the fault half_unit_length in signoff/dac8.toml. The unit_cell datasheet gives both margins of the unit bench on the same 60 seeds, and ``similar-cells check dac8`` prints both margins of one unit device (Sizing method). The check report's margin on one unit device is 0.769 % at ff in the record run of commit b8ae39d, under the 0.85 % of the fix. The unit bench's 60 seeds on the extracted unit_cell read 0.882 % at ff in the same run, where the run of commit 29e5cf0 read 0.798 %. Its draw moves whenever the devices around the cell in the deck change (the unit_cell datasheet), and the bench still meets the specification's 1.0 %.
    * - R7
      - medium
      - Equation 11 bounds the error at full scale against a line through zero, which is conservative for the endpoint-fit INL of the specification.
@@ -62,3 +62,38 @@ The plan of the project was reviewed once before any design work. Every fault be
      - The column's row sources, sized at one column current, fell into weak inversion at code 1 with about 28 % spread.
      - The column's table states its lowest code, and the row source is sized there with the gm/ID form.
      - Not built yet (cim16:all in signoff/pending).
+
+Second round
+------------
+
+The static bench was planned again after the timing study, and one reviewer read the changed plan with the first round and the study. The rows below track those findings in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, in this repository
+   * - R11
+     - high
+     - The static bench took each switch device whose source is a cell's tail. Magic lists source and drain of a symmetric device in no fixed order, so fingers dropped out, a cascode could be picked up instead, and a correct design showed about 1 LSB of DNL at the 3 to 4 carry.
+     - The bench takes every device whose two diffusion terminals are a cell's tail and an output, in either order, with the sign that the order gives, and fails unless a cell of n units yields 2n devices.
+     - Not built yet. The static bench comes with the converter's top (dac8:spec:inl in signoff/pending). The array bench reads each cell's current through an ammeter on its tail instead, so it picks no devices.
+   * - R12
+     - medium
+     - Cell currents read at code 255 alone sit at VDDA − 0.5 V, so the loop hid the bow of a finite output impedance, 0.81 LSB at 5 MΩ per LSB.
+     - The loop takes each cell's current on the line through its currents at two output voltages, at the voltage that each code puts on its side.
+     - similar_cells/linearity.py solves each code's IOUTP current on those lines exactly. tests/test_linearity.py gives 0.808 LSB at 5 MΩ per LSB against 0.819 LSB from R_L N² / (4 Z_LSB), and 0 LSB when every cell is read at VDDA − 0.5 V alone. The array bench feeds the loop with each cell's current at VDDA − 0.5 V and VDDA − 0.25 V. The carry agreement row on the transistor-level sweep comes with the top.
+   * - R13
+     - medium
+     - The fault's build redraws every layout, so a slow top script would repeat inside the fault run.
+     - The fault line is budgeted at 5 minutes, the top's layout script must stay fast, and the fault run is timed with the top.
+     - Open until the top is drawn. The two arrays, the largest layouts so far, take about 5 s each to draw, and the timing note gives the layout step and the fault run of the record run.
+   * - R14
+     - low
+     - The plan counted 65 switch pairs and 0.25 pC an edge, while the slices hold 255 unit-width fingers a side.
+     - The plan gives 255 fingers a side and 65 drivers, 1.3 pC in one edge, and about 54 pF on each rail.
+     - The rails bench switches 63 cells of 4 units with the cells of 1 and 2 at ss and 3.0 V. The tool now sizes the rails from each slice's own latch and driver, 1.53 pC in the worst edge on 61.37 pF. In the record run of commit b8ae39d the rails stood within 13.0 mV (VSWH) and 15.5 mV (VSWL) of their quiet values at the next falling edge. ``similar-cells check dac8`` predicts the step from the decoupling against a schematic run of its own (Sizing method).

@@ -42,16 +42,16 @@ The cascode and the switches are W_u wide at the kit's least length of 0.45 µm.
 Switch rails
 ------------
 
-A rising switch gate draws its charge from VSWH and a falling one returns it to VSWL. Each switching of a cell moves one gate up and the other down. The tool simulates each slice at tt with its own latch and driver (doc/cells.rst) and its n switch pairs on a tail that sinks n I_u, switches it with CLK both ways, and takes the charge of each rail over the 2.1 ns from just before the falling edge of CLK.
+A rising switch gate draws its charge from VSWH and a falling one returns it to VSWL. Each switching of a cell moves one gate up and the other down. The tool simulates each slice at tt with its own latch and driver (Current cells of 2 and 4 units, section Latch and driver) and its n switch pairs on a tail that sinks n I_u, switches it with CLK both ways, and takes the charge of each rail over the 2.1 ns from just before the falling edge of CLK.
 
 - The unit slice moves 6.0 fC on each rail, the slice of 2 units 12.0 fC and the slice of 4 units 24.1 fC. The charge grows with the slice, since its latch and driver grow with it.
 - The worst step, 0 to 255, switches all 65 cells: 1.534 pC from VSWH and as much into VSWL.
 - Repeated every period at 200 MHz, that is 307 µA on average. The tool biases each follower at four times that, 1.23 mA from VDDD.
 - It sizes the decoupling of each rail so that one step sags it by 25 mV, half of the 50 mV that the rails row allows. That needs 61.37 pF, more than the plan's floor of 10 pF. The sizes file gives the step of each rail that this decoupling alone would take as step_high_mv and step_low_mv.
 
-Before each slice had its own latch and driver, the tool ran one driver with one and four switch fingers on a fixed tail and drew a straight line through the two. That gave 1.35 pC for the same step, where the rails bench measured 0.96 pC. With the pair of gates moving together on one tail, as the present runs have them, the 65 slices of that design add up to 0.876 pC at ss. A run of the whole array's schematics in the rails bench's set-up at ss gave 0.861 pC.
+Before each slice had its own latch and driver, the tool ran one driver with one and four switch fingers on a fixed tail and drew a straight line through the two. That gave 1.35 pC for the same step, where the rails bench of the record run of commit 29e5cf0 measured 0.96 pC. With the pair of gates moving together on one tail, as the present runs have them, the 65 slices of that design add up to 0.876 pC at ss. A run of the whole array's schematics in the rails bench's set-up at ss gave 0.861 pC.
 
-``similar-cells check dac8`` holds the step and its charge to a run of the switch array's schematics on the bias block and rail_decap at ss (the rail step rows of build/check/dac8/report.md).
+``similar-cells check dac8`` holds the step and its charge to a run of the switch array's schematics on the bias block and rail_decap at ss (the rail step rows of build/check/dac8/report.md, and section Prediction check below). In the rails bench of the record run of commit b8ae39d, on the extracted cells, the switch array drew 1.42 pC from VSWH and returned 1.49 pC to VSWL after the step.
 
 Segmentation
 ------------
@@ -111,7 +111,7 @@ Area grows with every unary bit, while the binary bits raise the glitch energy. 
 Prediction check
 ----------------
 
-``similar-cells check dac8`` in the CI run (``.ci/run``) on a clean clone of commit 87fba2e wrote build/check/dac8/report.md. Each row there names its run. The main figures are these.
+``similar-cells check dac8`` in the record run of commit b8ae39d (``.ci/run`` on a clean clone, on two cores) wrote build/check/dac8/report.md. Each row there names its run. The main figures are these.
 
 .. list-table::
    :header-rows: 1
@@ -181,13 +181,24 @@ Prediction check
      - 16.8 GΩ
      - at least 85 %
      - met
+   * - rail step at ss, VSWH and VSWL
+     - 25.0 mV, 25.0 mV
+     - 29.9 mV, 20.2 mV
+     - 20 %
+     - met, listed miss
+   * - rail charge of the step at ss, VSWH and VSWL
+     - 1.534 pC, 1.534 pC
+     - 1.417 pC, 1.422 pC
+     - 20 %
+     - met, met
 
-The Monte Carlo rows simulate one unit device with mismatch, its gate on a diode of 64 mismatch-free units fed with 64 I_u, at seeds 1 to 60. The yield rows draw 10,000 arrays of the 6 + 2 converter with seed 1. The operating-point, impedance and gate rows simulate the source, cascode and switch pair at tt with the output at 2.5 V, and at each corner with the output at VDDA − 0.5 V.
+The Monte Carlo rows simulate one unit device with mismatch, its gate on a diode of 64 mismatch-free units fed with 64 I_u, at seeds 1 to 60. The yield rows draw 10,000 arrays of the 6 + 2 converter with seed 1. The operating-point, impedance and gate rows simulate the source, cascode and switch pair at tt with the output at 2.5 V, and at each corner with the output at VDDA − 0.5 V. The rail rows step the code from 0 to 255 at ss, 3.0 V and 85 °C on the schematics of cells/, with cell_4u at m = 63 beside cell_2u and unit_cell on bias and rail_decap. They take the largest move of each rail after the edge against its value at 2.9 ns, and the array's charge from 2.9 ns to 5 ns.
 
-The three listed misses have reasons that we understand.
+The four listed misses have reasons that we understand.
 
 - The square-law form of equation 7 reads high at ff, where the unit runs nearer moderate inversion and its gm/ID is below the square law's.
 - Equation 14 as published leaves out the body transconductance of the cascode and switch, whose sources sit above their grounded bodies.
 - Equations 15 and 16 split the room evenly, but the long source gains output resistance with drain voltage faster than the short cascode. The simulated optimum therefore gives the source more room and lifts both gates, by 0.35 V for VCAS and 0.15 V for VSWH. The impedance is flat near the optimum, so the chosen gates still reach 91 % of the greatest impedance.
+- VSWL moves less than predicted. Its followers sink part of the falling gates' charge as it arrives, and the tool takes the step charge from its edge runs at tt, which draw more than the array does at ss.
 
 A miss that the tool has no reason for makes the check exit with an error.

@@ -27,7 +27,7 @@ Circuit
 
 generators/source_array.py writes the schematic, and the committed copy in cells/ is compared with the rebuilt one by a [[rebuilt]] entry of signoff/dac8.toml.
 
-The sign-off's LVS drops devices whose terminals are all shorted, after merging, from both netlists. We keep the dummies in the schematic as they are drawn. LVS then compares the 510 devices of the 65 cells, and a dummy with any terminal off VSS would stay in the layout's netlist and fail the match.
+We keep the dummies in the schematic as they are drawn, every terminal on VSS, and LVS reports all 800 devices matched. A dummy drawn with a terminal off VSS would no longer equal its schematic device and would fail the match.
 
 Floorplan
 ---------
@@ -89,6 +89,8 @@ Results
      - pass, in 21 s, 9 s and 64 s on 8 cores
    * - wiring
      - 1,559 fF and 44,610 resistors
+
+The record run of commit b8ae39d (``.ci/run`` on a clean clone, on two cores) gave the same size and wiring, and its LVS matched the 800 devices and 68 ports.
 
 DRC and LVS also pass with the halved unit length of the half_unit_length fault (L_u = 2.72 µm, row pitch 7.83 µm), which we checked on a patched copy of the sizes file.
 

@@ -147,7 +147,7 @@ We checked the array with a configuration of its own, ``signoff run --only drawn
    * - size
      - 168.26 × 251.32 µm, 42,287 µm²
 
-unit_cell, cell_2u, cell_4u and local_gate pass DRC, LVS and extraction in the same run. With the present sizes, the changed scripts draw all nine cells of signoff/dac8.toml shape for shape as the committed scripts do, by an XOR of every layer in KLayout.
+unit_cell, cell_2u, cell_4u and local_gate pass DRC, LVS and extraction in the same run. The record run of commit b8ae39d (``.ci/run`` on a clean clone, on two cores), whose signoff/dac8.toml holds switch_array, gave the same DRC, LVS and extraction results and the same size. With the present sizes, the changed scripts draw the nine cells of signoff/dac8.toml other than the two arrays shape for shape as the committed scripts do, by an XOR of every layer in KLayout.
 
 .. list-table:: Extracted wiring of the lines
    :header-rows: 1
@@ -204,4 +204,4 @@ Open points
 - Adjacent tail tracks, 1.255 µm apart as the floorplan sets them, couple by up to 10.8 fF over the array's height (xb0 and xb1), and 9.3 fF for the unary tails of the top two rows. A tail that moves when its slice switches therefore kicks its neighbours.
 - The array's height follows the drive tables, since the latch and driver devices stand upright. With [latch_4u] and [driver_4u] at four times the unit's widths, the row pitch is 31.08 µm, against 22.08 µm that the same script gives with the unit's tables.
 - The decoder bench puts 50 fF on each line, below the extracted wiring of the row lines.
-- The transient used ideal tail sinks and line drivers. The converter's own benches, with the source array and the decoders, are still to come.
+- The transient used ideal tail sinks and line drivers. The converter's own benches, with the source array and the decoders, are still to come, and the record run lists switch_array among the cells that no bench measured.

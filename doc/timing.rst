@@ -198,7 +198,7 @@ The column "now" holds what has been measured. The column "dac8" adds what we ex
      - 111
      - against the 60 allowed
 
-The record run is ``.ci/run`` on a clean clone of commit c67afdf (doc/unit_cell.rst). The CI run is ``.ci/run`` on a clean clone of commit 99b374b on this machine, which took about 7 minutes while our runs loaded it.
+The record run is ``.ci/run`` on a clean clone of commit c67afdf (unit_cell datasheet). The CI run is ``.ci/run`` on a clean clone of commit 99b374b on this machine, which took about 7 minutes while our runs loaded it.
 
 We scaled the figures in these ways.
 
@@ -267,8 +267,75 @@ Since commit 29e5cf0 the unit, switching and cell4 benches take their lines from
      - 2,056 s
      - about 7 minutes on 8 cores
 
-- The extracted bias block costs the unit bench about 1.6 s a run on an idle core, most of it in expanding and parsing the kit's device subcircuits. rail_decap would add about 3 s more, so the unit bench leaves it out (doc/unit_cell.rst).
+- The extracted bias block costs the unit bench about 1.6 s a run on an idle core, most of it in expanding and parsing the kit's device subcircuits. rail_decap would add about 3 s more, so the unit bench leaves it out (unit_cell datasheet, section Benches).
 - The fault check runs the 180 samples of its row one after another, so the unit bench's time counts in full there.
 - The switching bench keeps its 5 ps step. With a 50 ps largest step it ran in 37 s, but it read 11 % of I_u on the wrong output against 1.4e-4 % at 5 ps, so the larger step is not usable for the steering rows.
 
 Against the plan's budget of 60 minutes, the 34.3 minutes leave about 26 for the static bench (12 in the plan), the dynamic benches (9), the top's DRC, LVS and extraction, and the top's redraw in the fault run. That no longer leaves the plan's margin. The plan shortens the decoder bench first.
+
+Arrays and sized drivers
+------------------------
+
+Commit b8ae39d added source_array and switch_array with their checks, the array bench, and switching rows for cell_2u and cell_4u in the switching deck. Each slice's latch and driver are now sized for its own switch pairs, which grew the rails' decoupling and the bias block's followers. We ran ``.ci/run`` on a clean clone of that commit under ``taskset -c 0,1``. It passed in 44.6 minutes, against 34.3 minutes for commit 29e5cf0. The steps come from the times of the files that each step writes, and the bench lines are sums of single runs from the times of their run folders, as above.
+
+.. list-table:: CI of commit b8ae39d on 2 cores
+   :header-rows: 1
+
+   * - line
+     - measured
+     - commit 29e5cf0
+   * - set-up
+     - 20 s
+     -
+   * - pytest, 442 tests
+     - 368 s
+     - 231 s, 293 tests
+   * - process data and sizing
+     - 45 s
+     -
+   * - prediction check
+     - 65 s
+     -
+   * - netlists and layouts, eleven cells
+     - 53 s
+     - 74 s with set-up, sizing and check
+   * - DRC, LVS and extraction, eleven cells
+     - 65 s, 73 s and 119 s
+     - 73 s together, nine cells
+   * - unit bench, 183 runs
+     - 779 s, 4.3 s a run
+     - 561 s
+   * - switching bench, 3 runs
+     - 813 s
+     - 514 s
+   * - decoder bench, 3 runs
+     - 919 s
+     - 778 s
+   * - rails bench, 1 run
+     - 212 s
+     - 176 s
+   * - bias and cell4 benches
+     - 89 s
+     - 63 s
+   * - array bench, 33 runs
+     - 265 s, 8.0 s a run
+     -
+   * - spec check
+     - 1,553 s
+     - 1,122 s
+   * - fault check, six entries
+     - 562 s
+     - 554 s
+   * - sign-off, its checks side by side
+     - 2,115 s
+     -
+   * - whole ``.ci/run``
+     - 2,679 s
+     - 2,056 s
+
+- source_array's extraction with wire resistance takes most of the extraction line. It gives 44,610 resistors, 42,438 of them on VSS. The array bench runs on KLU, which took 9 s at tt where Sparse 1.3 took 13 minutes.
+- The switching bench now holds three cells on one bias block and one rail_decap, and each run costs about 100 s more than before. In a trial at tt on 8 cores the two added cells cost about 55 s a run. We have not measured apart the share of the larger rail_decap (640 extracted devices) and bias block (347).
+- The unit bench takes about 1.2 s a run more than in the run of commit 29e5cf0. Its deck changed only in the bias block's 14 more devices, and we have not found the cause.
+- The layouts of the two arrays take about 5 s each, so the fault run's redraw grew by seconds (R13).
+
+The 44.6 minutes leave about 15 of the plan's 60 for the static bench (12 in the plan), the dynamic benches (9), the top's checks and its redraw in the fault run. The budget does not close with the top as planned. The decoder bench, at 919 s of runs, is the first line that the plan shortens. The unit bench's 183 runs come next in size.
