@@ -271,7 +271,7 @@ The table gives each tile's current per unit at tt without mismatch, with the ou
      - +13
      - +6
 
-The tiles of the bottom row, next to the VSS pin, carry up to 56 ppm more than the mean, and the far rows about 10 ppm less. This is the VSS drop across the mesh, about 0.02 mV at gm/I_D of 3.3 /V. The symmetric order spreads it, so the systematic INL stays under 0.001 LSB.
+The tiles of the bottom row, next to the VSS pin, carry up to 56 ppm more than the mean, and the far rows about 10 ppm less. This is the VSS drop across the mesh, about 0.02 mV at gm/I_D of 3.3 /V. The symmetric order spreads it, so the systematic INL stays under 0.001 LSB. The operating point of our own in the Source array note, with every tail held at 1.8 V, gave the same spread of −0.0015 % to +0.0055 % (−15 to +55 ppm).
 
 Open points
 -----------
