@@ -11,16 +11,36 @@ vddd VDDD 0 {vdd}
 
 * CODE
 * CLK would rise at 0, 5 ns, 10 ns and so on. The code changes 0.5 ns after each rising edge, the latest that
-* the plan allows, so the sample 2 ns later falls on the falling edge, where the latches open. The six MSBs
-* count from 0 at 5.5 ns up to 63 and wrap to 0 at 320.5 ns, and D1 and D0 count along with them.
+* the plan allows, so the sample 2 ns later falls on the falling edge, where the latches open.
+*
+* The six MSBs step from 0 up to 8, jump from 8 to 15, step to 16, jump to 23 and so on up to 56, step from 56
+* up to 63 and wrap to 0 at 140.5 ns. Each column line thus rises alone and each row line rises while all column
+* lines fall, as in a full count, and the wrap turns off all 63 cells at once. Every output and line rises and
+* falls. D1 and D0 count along with the 28 changes.
+*
+* Keep the single steps from 56 to 63. With a jump in their place, cell 0 settled 10 ps sooner at the wrap at
+* tt than after the full count.
 vd0 D0 0 pulse(0 {vdd} 5.5n 100p 100p 4.9n 10n)
 vd1 D1 0 pulse(0 {vdd} 10.5n 100p 100p 9.9n 20n)
-vd2 D2 0 pulse(0 {vdd} 5.5n 100p 100p 4.9n 10n)
-vd3 D3 0 pulse(0 {vdd} 10.5n 100p 100p 9.9n 20n)
-vd4 D4 0 pulse(0 {vdd} 20.5n 100p 100p 19.9n 40n)
-vd5 D5 0 pulse(0 {vdd} 40.5n 100p 100p 39.9n 80n)
-vd6 D6 0 pulse(0 {vdd} 80.5n 100p 100p 79.9n 160n)
-vd7 D7 0 pulse(0 {vdd} 160.5n 100p 100p 159.9n 320n)
+vd2 D2 0 pwl(0 0 5.5n 0 5.6n {vdd} 10.5n {vdd} 10.6n 0 15.5n 0 15.6n {vdd} 20.5n {vdd} 20.6n 0 25.5n 0
++ 25.6n {vdd} 30.5n {vdd} 30.6n 0 35.5n 0 35.6n {vdd} 40.5n {vdd} 40.6n 0 45.5n 0 45.6n {vdd} 50.5n {vdd}
++ 50.6n 0 55.5n 0 55.6n {vdd} 60.5n {vdd} 60.6n 0 65.5n 0 65.6n {vdd} 70.5n {vdd} 70.6n 0 75.5n 0 75.6n {vdd}
++ 80.5n {vdd} 80.6n 0 85.5n 0 85.6n {vdd} 90.5n {vdd} 90.6n 0 95.5n 0 95.6n {vdd} 100.5n {vdd} 100.6n 0
++ 105.5n 0 105.6n {vdd} 110.5n {vdd} 110.6n 0 115.5n 0 115.6n {vdd} 120.5n {vdd} 120.6n 0 125.5n 0
++ 125.6n {vdd} 130.5n {vdd} 130.6n 0 135.5n 0 135.6n {vdd} 140.5n {vdd} 140.6n 0)
+vd3 D3 0 pwl(0 0 10.5n 0 10.6n {vdd} 20.5n {vdd} 20.6n 0 30.5n 0 30.6n {vdd} 40.5n {vdd} 40.6n 0 45.5n 0
++ 45.6n {vdd} 50.5n {vdd} 50.6n 0 55.5n 0 55.6n {vdd} 60.5n {vdd} 60.6n 0 65.5n 0 65.6n {vdd} 70.5n {vdd}
++ 70.6n 0 75.5n 0 75.6n {vdd} 80.5n {vdd} 80.6n 0 85.5n 0 85.6n {vdd} 90.5n {vdd} 90.6n 0 95.5n 0 95.6n {vdd}
++ 100.5n {vdd} 100.6n 0 110.5n 0 110.6n {vdd} 120.5n {vdd} 120.6n 0 130.5n 0 130.6n {vdd} 140.5n {vdd}
++ 140.6n 0)
+vd4 D4 0 pwl(0 0 20.5n 0 20.6n {vdd} 40.5n {vdd} 40.6n 0 45.5n 0 45.6n {vdd} 50.5n {vdd} 50.6n 0 55.5n 0
++ 55.6n {vdd} 60.5n {vdd} 60.6n 0 65.5n 0 65.6n {vdd} 70.5n {vdd} 70.6n 0 75.5n 0 75.6n {vdd} 80.5n {vdd}
++ 80.6n 0 85.5n 0 85.6n {vdd} 90.5n {vdd} 90.6n 0 95.5n 0 95.6n {vdd} 100.5n {vdd} 100.6n 0 120.5n 0
++ 120.6n {vdd} 140.5n {vdd} 140.6n 0)
+vd5 D5 0 pwl(0 0 40.5n 0 40.6n {vdd} 50.5n {vdd} 50.6n 0 60.5n 0 60.6n {vdd} 70.5n {vdd} 70.6n 0 80.5n 0
++ 80.6n {vdd} 90.5n {vdd} 90.6n 0 100.5n 0 100.6n {vdd} 140.5n {vdd} 140.6n 0)
+vd6 D6 0 pwl(0 0 50.5n 0 50.6n {vdd} 70.5n {vdd} 70.6n 0 90.5n 0 90.6n {vdd} 140.5n {vdd} 140.6n 0)
+vd7 D7 0 pwl(0 0 70.5n 0 70.6n {vdd} 140.5n {vdd} 140.6n 0)
 
 * DECODERS
 xrows D7 D6 D5 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 VDDD 0 row_decoder
@@ -222,7 +242,7 @@ save on00 on01 on02 on03 on04 on05 on06 on07 on10 on11 on12 on13 on14 on15 on16 
 save on20 on21 on22 on23 on24 on25 on26 on27 on30 on31 on32 on33 on34 on35 on36 on37
 save on40 on41 on42 on43 on44 on45 on46 on47 on50 on51 on52 on53 on54 on55 on56 on57
 save on60 on61 on62 on63 on64 on65 on66 on67 on70 on71 on72 on73 on74 on75 on76
-tran 10p 325.5n 0 20p
+tran 10p 145.5n 0 20p
 linearize
 let supply = v(VDDD)[0]
 let half = supply/2
@@ -290,14 +310,14 @@ let dummy_wrong = dummy_wrong + mean(sample*((v(lsb1) gt half) ne (v(D1) gt half
 
 * FIGURES
 * A sample that the time grid misses counts as 63 wrong outputs, so a broken grid can't pass.
-let wrong_outputs = floor(wrong + 0.5) + 63*abs(64 - samples) + 64*abs(63 - outputs)
+let wrong_outputs = floor(wrong + 0.5) + 63*abs(28 - samples) + 28*abs(63 - outputs)
 let settle_ns = settle*1e9
 let sample_margin_v = margin
 let line_settle_ns = line_settle*1e9
 let dummy_settle_ns = dummy_settle*1e9
 let dummy_wrong_outputs = floor(dummy_wrong + 0.5)
 
-* 64 samples of 63 outputs
+* 28 samples of 63 outputs
 print samples outputs
 * bound 0, with the smallest distance of a sampled output from half the supply beside it
 print wrong_outputs sample_margin_v

@@ -210,17 +210,63 @@ Bench
 
 benches/decoder.sp holds the extracted row_decoder and column_decoder, the 63 local gates of the array wired as above, and dummy_decoder.
 
-- CLK would rise every 5 ns. Bench sources change the code 0.5 ns after each rising edge, the latest that the plan allows, with 100 ps ramps. The six MSBs count from 0 up to 63 and wrap to 0, so every code follows its neighbour and the wrap changes all 63 outputs at once. D1 and D0 count along.
+- CLK would rise every 5 ns. Bench sources change the code 0.5 ns after each rising edge, the latest that the plan allows, with 100 ps ramps. The six MSBs make 28 changes, described below, and D1 and D0 count along.
 - Each ON drives a copy of the D input of the latch of a cell of 4 units, the gates of mdp1 and mdn1 at the sizes of [latch_4u], and ON0 and ON1 those of [latch] and [latch_2u], since each slice's latch is sized for its own switch pairs. signoff notes these kit devices as devices that are in no layout, because they are bench fixtures.
 - Each line carries its wiring in the switch array, the capacitance of the line in the extracted switch_array of the record run of commit b8ae39d to ground and to other nets, summed and rounded up to whole femtofarads. The row lines carry 57 fF to 84 fF and the column lines 40 fF.
 - The transient runs with a step of at most 20 ps and is read on a 10 ps grid. It uses the KLU solver. At ff and −40 °C, Sparse 1.3 took about sixty times longer to factor the same matrices, and a run took about 18 minutes instead of 4.
 
+The bench used to count the six MSBs from 0 up to 63 and wrap to 0. Its three runs took about 15 minutes of the 2-core CI budget, so we shortened the sequence as the plan asks, keeping every kind of change that sets a figure of the full count.
+
+- The MSBs step from 0 up to 8. Each column line k rises alone once, at the step from k − 1 to k, through its own first gate.
+- They then jump across a row and step into the next, from 8 to 15 and 16, from 16 to 23 and 24, and so on up to 56. Row line k rises at the step from 8k − 1 to 8k while all seven column lines fall. Cell 8k − 1 turns on through ROW_NEXT alone, and the other cells of row k − 1 stay on only if ROW_NEXT rises before COLUMN falls.
+- They step from 56 up to 63 and wrap to 0 at 140.5 ns, which turns all 63 outputs off at once. Cell 0 turns off only once both ROW1 and COLUMN1 have fallen.
+
+Every ON rises once and falls at the wrap, and every row and column line, ON0 and ON1 rise and fall. tests/test_decoder_bench.py reads the bench's sources and local-gate wiring, evaluates the decoders' lines for each code, and checks these edges and the kept steps. The 42 single steps of the full count that we leave out, within rows 1 to 6, each turned on one cell through one column line, as the steps of row 0 do. The jumps in their place turn on seven cells at once.
+
 The bench prints these figures.
 
-- wrong_outputs counts the outputs on the wrong side of half the supply 2 ns after each change, over 64 changes of 63 outputs. A sample that the time grid misses counts as 63 wrong outputs. sample_margin_v beside it is the smallest distance of a sampled output from half the supply, on the right side.
+- wrong_outputs counts the outputs on the wrong side of half the supply 2 ns after each change, over 28 changes of 63 outputs. A sample that the time grid misses counts as 63 wrong outputs. sample_margin_v beside it is the smallest distance of a sampled output from half the supply, on the right side.
 - settle_ns is the longest time after a change for which any ON stays more than 10 % of the supply away from the level that the code asks for. worst_index names its cell.
 - dummy_settle_ns is the same for ON0 and ON1 against D0 and D1.
 - line_settle_ns is the same for the 14 decoder lines, for information.
+
+The steps from 56 to 63 are needed. With a jump from 56 to 63 in their place (22 changes), cell 0 settled at the wrap in 0.84 ns at tt, one grid step sooner than after the full count, while ss and ff read the same. A jump from 56 to 62 followed by the step to 63 also read 0.84 ns.
+
+We kept the largest step of 20 ps and the 10 ps grid. We ran copies of the bench at tt with other largest steps, two at a time. A step of 10 ps reads the same figures as 20 ps, and 25 ps saves little. From 30 ps the dummy's settling moves by one or two grid steps. The 10 ps grid is the resolution of every settling figure, so it stays as well.
+
+.. list-table:: Largest step at tt, 28 changes
+   :header-rows: 1
+
+   * - largest step (ps)
+     - run (s)
+     - settle_ns
+     - line_settle_ns
+     - dummy_settle_ns
+   * - 10
+     - 296
+     - 0.85
+     - 0.81
+     - 0.42
+   * - 20
+     - 149
+     - 0.85
+     - 0.81
+     - 0.42
+   * - 25
+     - 129
+     - 0.85
+     - 0.81
+     - 0.42
+   * - 30
+     - 68
+     - 0.85
+     - 0.81
+     - 0.43
+   * - 50
+     - 66
+     - 0.85
+     - 0.82
+     - 0.44
 
 Rows
 ----
@@ -233,7 +279,7 @@ Rows
      - tt
      - ss
      - ff
-   * - decoder_wrong_outputs, wrong outputs over 64 codes
+   * - decoder_wrong_outputs, wrong outputs over 28 changes
      - 0
      - 0
      - 0
@@ -259,9 +305,77 @@ Rows
      - 1.14
      - 0.58
 
-These values come from ``signoff sim signoff/dac8.toml decoder`` at the three corners, on the extracted cells, in the work tree of commit b8ae39d with the bench's loads of this note. In the record run of commit b8ae39d the bench still had the unit slice's latch on every output and 50 fF on every line, and read 0.72, 0.97 and 0.55 ns for decoder_settling at tt, ss and ff. The larger latches and the drawn wiring thus add about 0.2 ns at ss.
+These values come from ``signoff sim signoff/dac8.toml decoder`` at the three corners, on the extracted cells, in the work tree of commit 906cd5f with the bench of this note. Our reference is the same command on the full count in the same work tree, run just before the change. The two read the same settling to the 10 ps grid at every corner.
 
-The sample margin is half the supply at every corner, so every sampled output sits at its rail. The slowest output at tt and ff is that of cell 0, and at ss that of cell 39. With the unit slice's loads, cell 0 was slowest at the wrap from 63 to 0, where its ON falls only once both ROW1 and COLUMN1 have fallen and its AOI21 has pulled up through two pmos in series. We have not looked at the new runs' waveforms for the edge that sets cell 39 at ss. The worst settling leaves more than 0.8 ns of the 2 ns at ss.
+.. list-table:: Full count against the 28 changes
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - tt
+     - ss
+     - ff
+   * - settle_ns
+     - full count
+     - 0.85
+     - 1.16
+     - 0.65
+   * -
+     - 28 changes
+     - 0.85
+     - 1.16
+     - 0.65
+   * - worst_index
+     - full count
+     - 0
+     - 39
+     - 0
+   * -
+     - 28 changes
+     - 0
+     - 23
+     - 0
+   * - line_settle_ns
+     - full count
+     - 0.81
+     - 1.14
+     - 0.58
+   * -
+     - 28 changes
+     - 0.81
+     - 1.14
+     - 0.58
+   * - dummy_settle_ns
+     - full count
+     - 0.42
+     - 0.56
+     - 0.33
+   * -
+     - 28 changes
+     - 0.42
+     - 0.56
+     - 0.33
+   * - ngspice run (s)
+     - full count
+     - 341
+     - 347
+     - 323
+   * -
+     - 28 changes
+     - 155
+     - 157
+     - 122
+
+The run times are those of the run folders, with two runs at a time on a machine that other jobs shared. The three runs take 434 s instead of 1011 s. Both benches read 0 wrong outputs and the same sample margins. Cells 23 and 39 tie at ss (see below), so the rounding of the time decides which of them worst_index names.
+
+In the record run of commit b8ae39d the bench still had the unit slice's latch on every output and 50 fF on every line, and read 0.72, 0.97 and 0.55 ns for decoder_settling at tt, ss and ff. The larger latches and the drawn wiring thus add about 0.2 ns at ss.
+
+The sample margin is half the supply at every corner, so every sampled output sits at its rail. We ran copies of the full-count bench at tt and ss that also printed the change at which each output settled last.
+
+- At tt, cell 0 is slowest at the wrap from 63 to 0, in 0.85 ns, where its ON falls only once both ROW1 and COLUMN1 have fallen and its AOI21 has pulled up through two pmos in series.
+- At ss, cells 23 and 39 tie at 1.16 ns, at the steps from 23 to 24 and from 39 to 40 where ROW3 and ROW5 rise. The row lines set line_settle_ns at their own rising steps, and the column lines settled within 0.92 ns.
+
+The worst settling leaves more than 0.8 ns of the 2 ns at ss.
 
 Open points
 -----------

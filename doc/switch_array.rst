@@ -203,5 +203,5 @@ Open points
 
 - Adjacent tail tracks, 1.255 µm apart as the floorplan sets them, couple by up to 10.8 fF over the array's height (xb0 and xb1), and 9.3 fF for the unary tails of the top two rows. A tail that moves when its slice switches therefore kicks its neighbours.
 - The array's height follows the drive tables, since the latch and driver devices stand upright. With [latch_4u] and [driver_4u] at four times the unit's widths, the row pitch is 31.08 µm, against 22.08 µm that the same script gives with the unit's tables.
-- The decoder bench puts 50 fF on each line, below the extracted wiring of the row lines.
+- The decoder bench now puts the extracted wiring of each line on it, from the record run of commit b8ae39d (Thermometer decoders and local gate, section Bench).
 - The transient used ideal tail sinks and line drivers. The converter's own benches, with the source array and the decoders, are still to come, and the record run lists switch_array among the cells that no bench measured.
