@@ -14,6 +14,7 @@ GENERATOR = "generators/bias.py"
 
 PORTS = {
     "bias": ["IREF", "VBIAS", "VCAS", "VSWH", "VSWL", "VDDA", "VDDD", "VSS"],
+    "bias_direct": ["VBIAS", "VCAS", "VSWH", "VSWL", "VDDA", "VDDD", "VSS"],
     "rail_decap": ["VSWH", "VSWL", "VSS"],
 }
 
@@ -66,7 +67,11 @@ SIZES_KEYS = [("unit", "w_um"), ("unit", "l_um"), ("unit", "i_ua"), ("cascode", 
 
 
 # DEVICES
-def bias_devices(sizes: dict) -> list[Device]:
+def bias_devices(sizes: dict, line: bool = True) -> list[Device]:
+    """The bias block's devices, or with line False those of bias_direct, whose VBIAS pin feeds the diode.
+
+    The series nmos mline only keeps IREF and VBIAS apart for LVS of the bias cell, so dac8 leaves it out.
+    """
     unit, cascode, switch = sizes["unit"], sizes["cascode"], sizes["switch"]
     unit_size = (unit["w_um"], unit["l_um"])
     cascode_size = (cascode["w_um"], cascode["l_um"])
@@ -82,10 +87,12 @@ def bias_devices(sizes: dict) -> list[Device]:
         devices.append(Device(name, "pmos", d, g, s, b, size[0], size[1], fingers))
 
     # IREF diode, a copy of the array's source tile with diode-connected sources
-    nmos("mline", "IREF", "VDDA", "VBIAS", LINE)
+    diode = "IREF" if line else "VBIAS"
+    if line:
+        nmos("mline", "IREF", "VDDA", "VBIAS", LINE)
     for k in range(4):
         nmos(f"mdsrc{k}", "dsrc", "VBIAS", "VSS", unit_size)
-        nmos(f"mdcas{k}", "IREF", "VCAS", "dsrc", cascode_size)
+        nmos(f"mdcas{k}", diode, "VCAS", "dsrc", cascode_size)
 
     # VCAS branch on VDDA
     nmos("mcref", "pa", "VBIAS", "VSS", unit_size)

@@ -132,13 +132,16 @@ def strips_to_bus(canvas, placed, net, bus):
 
 
 # CELL
-def bias_layout(sizes, top="bias"):
+def bias_layout(sizes, top="bias", line=True):
+    """The bias cell, or with line False the variant without mline, whose ports are those of top."""
     generator = draw.generator("bias")
-    specs = {spec.name: spec for spec in generator.bias_devices(sizes)}
-    listed = NMOS_ROW + [name for _, names in PMOS_WELLS for name in names]
+    specs = {spec.name: spec for spec in generator.bias_devices(sizes, line)}
+    nmos_row = NMOS_ROW if line else [name for name in NMOS_ROW if name != "mline"]
+    ports = generator.PORTS["bias" if line else "bias_direct"]
+    listed = nmos_row + [name for _, names in PMOS_WELLS for name in names]
     if sorted(listed) != sorted(specs):
         raise ValueError(f"the rows and the generator's devices differ: {sorted(set(listed) ^ set(specs))}")
-    nmos_specs = [specs[name] for name in NMOS_ROW]
+    nmos_specs = [specs[name] for name in nmos_row]
     canvas = draw.Canvas(top)
     rect = canvas.rect
 
@@ -152,7 +155,7 @@ def bias_layout(sizes, top="bias"):
 
     # channel, one track for each net
     nets = sorted({net for spec in specs.values() for net in (spec.d, spec.g, spec.s)},
-                  key=lambda net: (net not in generator.PORTS["bias"], net))
+                  key=lambda net: (net not in ports, net))
     channel = draw.snap(nmos_top + 1.4)
     tracks = tracks_for(nets, channel)
     channel_top = channel + len(nets) * TRACK_PITCH
@@ -183,7 +186,7 @@ def bias_layout(sizes, top="bias"):
 
     # ports at the channel's left end
     port_x = x0 - 1.2
-    for net in generator.PORTS["bias"]:
+    for net in ports:
         y = tracks[net]
         low, high = spans[net]
         spans[net] = (port_x, high)
@@ -202,7 +205,9 @@ def bias_layout(sizes, top="bias"):
 def main():
     options = globals()  # klayout -rd name=value sets these
     sizes_path, sizes = draw.read_sizes(options)
-    draw.save(bias_layout(sizes), options, f"bias: from {sizes_path}")
+    line = options.get("line", "1") != "0"
+    top = options.get("top", "bias" if line else "bias_direct")
+    draw.save(bias_layout(sizes, top, line), options, f"{top}: from {sizes_path}")
 
 
 if __name__ == "__main__":
