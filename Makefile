@@ -40,6 +40,7 @@ netlists: $(HDL21)
 	$(HDL21) generators/source_array.py --sizes design/dac8.sizes.toml --out build/netlists
 	$(HDL21) generators/decoder.py --out build/netlists
 	$(HDL21) generators/switch_array.py --sizes design/dac8.sizes.toml --out build/netlists
+	$(HDL21) generators/dac8.py --sizes design/dac8.sizes.toml --out build/netlists
 
 layout:
 	mkdir -p build/gds
@@ -47,6 +48,7 @@ layout:
 	klayout -zz -r layout/unit_cell.py -rd sizes=design/dac8.sizes.toml -rd n=2 -rd top=cell_2u -rd out=build/gds/cell_2u.gds
 	klayout -zz -r layout/unit_cell.py -rd sizes=design/dac8.sizes.toml -rd n=4 -rd top=cell_4u -rd out=build/gds/cell_4u.gds
 	klayout -zz -r layout/bias.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/bias.gds
+	klayout -zz -r layout/bias.py -rd sizes=design/dac8.sizes.toml -rd line=0 -rd out=build/gds/bias_direct.gds
 	klayout -zz -r layout/rail_decap.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/rail_decap.gds
 	klayout -zz -r layout/source_array.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/source_array.gds
 	klayout -zz -r layout/decoder.py -rd cell=row_decoder -rd out=build/gds/row_decoder.gds
@@ -54,6 +56,7 @@ layout:
 	klayout -zz -r layout/decoder.py -rd cell=local_gate -rd out=build/gds/local_gate.gds
 	klayout -zz -r layout/decoder.py -rd cell=dummy_decoder -rd out=build/gds/dummy_decoder.gds
 	klayout -zz -r layout/switch_array.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/switch_array.gds
+	klayout -zz -r layout/dac8.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/dac8.gds
 
 # SIGN-OFF
 signoff:

@@ -8,6 +8,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
 import floorplan  # noqa: E402
+import switch_array  # noqa: E402
 from source_array import via_array  # noqa: E402
 
 GDS = "build/gds"
@@ -31,9 +32,6 @@ DECODER_X = {"rows": 2.5, "columns": 50.0, "dummy": 100.0}
 DECAP_LINES = {"VSWH": 100.0, "VSWL": 102.0, "VSS": 104.0}   # in rail_decap's own frame
 COLUMNS = {"VDDA": -40.0, "VBIAS": -38.5, "VCAS": -37.5, "VSWL": -36.0, "VSWH": -34.5, "VDDD": -33.0,
            "VSS": -31.0}
-SWITCH_STRAPS = {"VSWL": (-10.3, -8.3), "VSWH": (-7.7, -5.7), "VSS": (-4.1, -2.1), "VDDD": (-1.5, 0.5)}
-RIGHT_VSS = (147.56, 149.56)
-OUTPUTS = {"IOUTP": (150.16, 152.16), "IOUTN": (152.76, 154.76)}
 
 # FILL
 # Each filler layer takes squares of size at pitch, kept away from the drawn layers named, by the distance
@@ -159,6 +157,20 @@ def fill(canvas):
         top.fill_region(free, cell.cell_index(), db.Box(0, 0, draw.dbu(pitch), draw.dbu(pitch)), None)
 
 
+def straps(switch_pins):
+    """The switch array's left straps, the VSS strap on its right and the output straps, as (x1, x2)."""
+    half = switch_array.STRAP_WIDTH / 2
+
+    def strap(name, dx=0.0):
+        x = switch_pins[name][0] + dx
+        return (x - half, x + half)
+
+    left = {name: strap(name) for name in ("VSWL", "VSWH", "VSS", "VDDD")}
+    outputs = {name: strap(name) for name in ("IOUTP", "IOUTN")}
+    right_vss = strap("IOUTP", -(switch_array.STRAP_WIDTH + switch_array.STRAP_GAP))
+    return left, right_vss, outputs
+
+
 def dac8(sizes):
     canvas = draw.Canvas("dac8")
     rect = canvas.rect
@@ -174,6 +186,7 @@ def dac8(sizes):
     place(canvas, cells["source_array"], 0, 0)
     place(canvas, cells["switch_array"], 0, SWITCH_Y)
     switch_top = SWITCH_Y + blocks.pins["switch_array"]["CLK"][1] + PIN_LENGTH / 2
+    left_straps, right_vss, outputs = straps(blocks.pins["switch_array"])
     switch_bottom = SWITCH_Y + switch[1]
 
     # tails straight across the guard bar
@@ -189,7 +202,6 @@ def dac8(sizes):
 
     # BIAS BLOCK AND RAIL DECOUPLING
     # bias_direct is mirrored, so that its ports face the supply columns.
-    bias = bbox(cells["bias_direct"])
     bias_y = source[1]
     place(canvas, cells["bias_direct"], LEFT, bias_y, flip=True)
     decap = bbox(cells["rail_decap"])
@@ -198,7 +210,8 @@ def dac8(sizes):
 
     # SUPPLY COLUMNS
     columns = []   # (net, x, low, high) of every Metal4 segment
-    tops = {"VSWL": switch_top + 1.4, "VSWH": switch_top + 2.6, "VSS": switch_top + 3.8, "VDDD": switch_top + 5.0}
+    tops = {"VSWL": switch_top + 1.4, "VSWH": switch_top + 2.6, "VSS": switch_top + 3.8,
+            "VDDD": switch_top + 5.0}  # heights of the supply lines over the switch array
     lows = {"VDDA": BOTTOM, "VBIAS": BOTTOM, "VCAS": VCAS_Y}  # the VBIAS column runs on to the IREF pin
     for net, (x, y) in blocks.pins["bias_direct"].items():
         port_x, port_y = LEFT - x, bias_y + y
@@ -236,7 +249,7 @@ def dac8(sizes):
     # The switch array's left straps run on up to these lines, VSWH and VSWL on Metal4, VSS and VDDD on Metal2.
     for net, y in tops.items():
         column = COLUMNS[net]
-        x1, x2 = SWITCH_STRAPS[net]
+        x1, x2 = left_straps[net]
         hline(canvas, "Metal3", column - COLUMN / 2, x2, y, SUPPLY)
         via_array(canvas, (column - COLUMN / 2, y - SUPPLY / 2, column + COLUMN / 2, y + SUPPLY / 2), "Metal3",
                   "Metal4")
@@ -250,8 +263,10 @@ def dac8(sizes):
 
     # DECODERS
     # Tops on one line, so that their VDDD rails line up under one Metal5 bar.
+    lines = [("rows", f"ROW{k}") for k in range(1, 8)] + [("columns", f"COLUMN{k}") for k in range(1, 8)] + \
+            [("dummy", "ON0"), ("dummy", "ON1")]
     tracks_bottom = switch_top + 6.0
-    decoder_y = tracks_bottom + 16 * TRACK_PITCH + 0.6
+    decoder_y = tracks_bottom + len(lines) * TRACK_PITCH + 0.6
     names = {"rows": "row_decoder", "columns": "column_decoder", "dummy": "dummy_decoder"}
     top_line = decoder_y + bbox(cells["row_decoder"])[3]
     origin = {}
@@ -263,8 +278,6 @@ def dac8(sizes):
 
     # lines from the decoders' outputs to the switch array's pins
     switch_pins = blocks.pins["switch_array"]
-    lines = [("rows", f"ROW{k}") for k in range(1, 8)] + [("columns", f"COLUMN{k}") for k in range(1, 8)] + \
-            [("dummy", "ON0"), ("dummy", "ON1")]
     for k, (key, net) in enumerate(lines):
         x0, y0 = origin[key]
         out_x = x0 + blocks.pins[names[key]][net][0]
@@ -283,8 +296,9 @@ def dac8(sizes):
     clk_x = switch_pins["CLK"][0]
     vline(canvas, "Metal4", clk_x, switch_top - PIN_LENGTH, tile_top)
     columns.append(("CLK", clk_x, switch_top, tile_top))
-    for net, x, y in (("VSWL", *SWITCH_STRAPS["VSWL"]), ("VSWH", *SWITCH_STRAPS["VSWH"])):
-        columns.append((net, (x + y) / 2, switch_top, tops[net]))
+    for net in ("VSWL", "VSWH"):
+        x1, x2 = left_straps[net]
+        columns.append((net, (x1 + x2) / 2, switch_top, tops[net]))
     check_columns(columns)
 
     # inputs up to the tile's edge on Metal3
@@ -326,22 +340,22 @@ def dac8(sizes):
     vdd_y = rails["VDDD"][0][2]
     if any(abs(y - vdd_y) > 1e-6 for _, _, y in rails["VDDD"]):
         raise ValueError("the decoders' VDDD rails are not on one line")
-    vdd_x1, vdd_x2 = SWITCH_STRAPS["VDDD"]
+    vdd_x1, vdd_x2 = left_straps["VDDD"]
     rect("Metal5", (vdd_x1, vdd_y - 0.45, rails["VDDD"][-1][1], vdd_y + 0.45))
     vss_y = min(y for _, _, y in rails["VSS"])
-    rect("Metal5", (rails["VSS"][0][0], vss_y - 0.45, RIGHT_VSS[1], vss_y + 0.45))
+    rect("Metal5", (rails["VSS"][0][0], vss_y - 0.45, right_vss[1], vss_y + 0.45))
     for x1, x2, y in rails["VSS"]:
         rect("Metal5", (x1, vss_y - 0.45, x2, y + 0.45))
 
     # VDDD up the left strap to the tile's edge, VSS up the right one to the decoders
     rect("Metal2", (vdd_x1, switch_top - 0.5, vdd_x2, tile_top))
     via_block(canvas, (vdd_x1, vdd_y - 0.45, vdd_x2, vdd_y + 0.45), "Metal2", "Metal5")
-    rect("Metal2", (RIGHT_VSS[0], switch_top - 0.5, RIGHT_VSS[1], vss_y + 0.45))
-    via_block(canvas, (RIGHT_VSS[0], vss_y - 0.45, RIGHT_VSS[1], vss_y + 0.45), "Metal2", "Metal5")
+    rect("Metal2", (right_vss[0], switch_top - 0.5, right_vss[1], vss_y + 0.45))
+    via_block(canvas, (right_vss[0], vss_y - 0.45, right_vss[1], vss_y + 0.45), "Metal2", "Metal5")
     pin_boxes["VDDD"] = ((vdd_x1, tile_top - PIN_LENGTH, vdd_x2, tile_top), "Metal2")
 
     # outputs up their straps to the tile's edge
-    for net, (x1, x2) in OUTPUTS.items():
+    for net, (x1, x2) in outputs.items():
         rect("Metal2", (x1, switch_top - 0.5, x2, tile_top))
         pin_boxes[net] = ((x1, tile_top - PIN_LENGTH, x2, tile_top), "Metal2")
 
