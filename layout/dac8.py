@@ -17,21 +17,23 @@ TRACK_PITCH = 0.60       # line tracks between the switch array and the decoders
 TAIL_WIDTH = 0.30        # Metal3 tails, as both arrays draw them
 PAD = {"Metal1": (0.26, 0.45), "Metal2": (0.50, 0.29), "Metal3": (LINE, 0.62), "Metal4": (LINE, 0.62)}
 SUPPLY = 0.80            # Metal3 supply lines over the switch array
-COLUMN = 1.00            # Metal4 supply columns beside the arrays
+COLUMN = 1.00            # Metal4 columns of VDDA, and of the lines under the source array
+SUPPLY_COLUMN = 2.50     # Metal4 columns of VSWH, VSWL, VDDD and VSS
+DECAP_LINE = 3.00        # Metal3 lines from rail_decap's spines to the columns
 PIN_LENGTH = 0.50
 
 # FLOORPLAN
 # Heights in um from the source array's origin, the left edge of physical column 0.
 SWITCH_Y = 104.0         # the switch array's origin, with the guard bar between the arrays
 GUARD = (100.20, 101.40)   # ptap bar between the arrays
-LEFT = -42.0             # right edge of the bias block and rail_decap, left edge of the supply columns
-DECAP_Y = 21.0
+LEFT = -52.0             # right edge of the bias block and rail_decap, left edge of the supply columns
+DECAP_Y = 156.0          # rail_decap high beside the switch array, so that its lines meet the columns near the top
 BOTTOM = -23.0           # tile edge under the VBIAS and VCAS lines
 VBIAS_Y, VCAS_Y = -20.5, -21.5
 DECODER_X = {"rows": 2.5, "columns": 50.0, "dummy": 100.0}
-DECAP_LINES = {"VSWH": 100.0, "VSWL": 102.0, "VSS": 104.0}   # in rail_decap's own frame
-COLUMNS = {"VDDA": -40.0, "VBIAS": -38.5, "VCAS": -37.5, "VSWL": -36.0, "VSWH": -34.5, "VDDD": -33.0,
-           "VSS": -31.0}
+DECAP_LINES = {"VSWH": 180.0, "VSWL": 184.0, "VSS": 188.0}   # in rail_decap's own frame
+COLUMNS = {"VDDA": -50.0, "VBIAS": -48.5, "VCAS": -47.5, "VSWL": -45.0, "VSWH": -41.5, "VDDD": -38.0,
+           "VSS": -34.5}
 
 # FILL
 # Each filler layer takes squares of size at pitch, kept away from the drawn layers named, by the distance
@@ -222,7 +224,7 @@ def dac8(sizes):
             vline(canvas, "Metal4", column, port_y + 0.31, lows[net], LINE if net != "VDDA" else COLUMN)
             columns.append((net, column, lows[net], port_y))
         else:
-            vline(canvas, "Metal4", column, port_y - 0.31, tops[net] + SUPPLY / 2, COLUMN)
+            vline(canvas, "Metal4", column, port_y - 0.31, tops[net] + SUPPLY / 2, SUPPLY_COLUMN)
             columns.append((net, column, port_y, tops[net]))
         if net == "VSS":
             # on along Metal3 to the source array's VSS band
@@ -240,9 +242,10 @@ def dac8(sizes):
     for net, y in DECAP_LINES.items():
         y = DECAP_Y + y
         x = decap_x + blocks.pins["rail_decap"][net][0]
-        hline(canvas, "Metal3", x - 0.3, COLUMNS[net] + COLUMN / 2, y, SUPPLY)
-        via_array(canvas, (x - 0.3, y - SUPPLY / 2, x + 0.3, y + SUPPLY / 2), "Metal2", "Metal3")
-        via_array(canvas, (COLUMNS[net] - COLUMN / 2, y - SUPPLY / 2, COLUMNS[net] + COLUMN / 2, y + SUPPLY / 2),
+        half = SUPPLY_COLUMN / 2
+        hline(canvas, "Metal3", x - 0.3, COLUMNS[net] + half, y, DECAP_LINE)
+        via_array(canvas, (x - 0.3, y - DECAP_LINE / 2, x + 0.3, y + DECAP_LINE / 2), "Metal2", "Metal3")
+        via_array(canvas, (COLUMNS[net] - half, y - DECAP_LINE / 2, COLUMNS[net] + half, y + DECAP_LINE / 2),
                   "Metal3", "Metal4")
 
     # SUPPLY LINES OVER THE SWITCH ARRAY
@@ -250,9 +253,9 @@ def dac8(sizes):
     for net, y in tops.items():
         column = COLUMNS[net]
         x1, x2 = left_straps[net]
-        hline(canvas, "Metal3", column - COLUMN / 2, x2, y, SUPPLY)
-        via_array(canvas, (column - COLUMN / 2, y - SUPPLY / 2, column + COLUMN / 2, y + SUPPLY / 2), "Metal3",
-                  "Metal4")
+        half = SUPPLY_COLUMN / 2
+        hline(canvas, "Metal3", column - half, x2, y, SUPPLY)
+        via_array(canvas, (column - half, y - SUPPLY / 2, column + half, y + SUPPLY / 2), "Metal3", "Metal4")
         strap = "Metal4" if net.startswith("VSW") else "Metal2"
         if net != "VDDD":
             rect(strap, (x1, switch_top - 0.5, x2, y + SUPPLY / 2))
