@@ -47,7 +47,7 @@ We stack the arrays as the floorplan has them and put the blocks that serve them
 - A ptap bar 1.2 um wide runs between the two arrays across the source array's width. Its Metal1 lies on the source array's VSS band along its whole length. It adds to the ptap ring of the switch array and the guard ring in the source array's band.
 - The row, column and dummy decoders stand above the switch array with their tops on one line. Each output goes up to Metal4 on its strip above the decoder's Metal2 tracks, down to its own Metal3 track and across to the switch array's pin. The D inputs run up on Metal3 to the tile's top edge.
 - bias_direct is mirrored so that its ports face a set of Metal4 columns between it and the arrays. VBIAS and VCAS run under the source array to its spines on Metal3, and the VBIAS column goes on down to the IREF pin.
-- rail_decap stands above the bias block. Its VSWH, VSWL and VSS spines join the columns on wide Metal3 lines.
+- rail_decap stands on the left as high as the switch array. Its VSWH, VSWL and VSS spines join the columns on 3 um Metal3 lines near the switch array's top, so that little of the column lies between the decoupling and the rails. The VSWH, VSWL, VDDD and VSS columns are 2.5 um wide.
 - Supply lines on Metal3 over the switch array carry VSWH, VSWL, VSS and VDDD from the columns to the switch array's left straps, which run on up to them.
 - The decoders' VDDD and VSS rails join Metal5 bars. The VDDD bar is fed by the switch array's left VDDD strap, which runs on to the VDDD pin. The VSS bar is fed by the switch array's right VSS strap.
 
