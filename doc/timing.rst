@@ -339,3 +339,13 @@ Commit b8ae39d added source_array and switch_array with their checks, the array 
 - The layouts of the two arrays take about 5 s each, so the fault run's redraw grew by seconds (R13).
 
 The 44.6 minutes leave about 15 of the plan's 60 for the static bench (12 in the plan), the dynamic benches (9), the top's checks and its redraw in the fault run. The budget does not close with the top as planned. The decoder bench, at 919 s of runs, is the first line that the plan shortens. The unit bench's 183 runs come next in size.
+
+The converter's top and a shorter decoder bench
+-----------------------------------------------
+
+Two later changes move these lines, and neither has a 2-core CI run yet.
+
+- The decoder bench runs 28 code changes in place of 64. In ``signoff sim -j 2 signoff/dac8.toml decoder`` in the work tree of commit 906cd5f its three ngspice runs took 434 s against 1,011 s for the full count, with the same figures (Thermometer decoders and local gate, section Bench).
+- dac8 joins the sign-off with density = true and parasitics = "rc". Its rc extraction gave 71,198 resistors and took about 8 to 9 minutes alone in runs of our own configuration on 8 cores (504 s for dac8 and the bias block together, with other jobs on the machine), against 10 minutes that the plan gives all DRC, LVS and extraction. Its DRC with the density rules took 78 s and its LVS 43 s in the same run.
+
+The static bench does not run in the sign-off yet, so its line is still the plan's estimate.

@@ -1,0 +1,392 @@
+"""INL, DNL, full-scale and analog current of the extracted dac8 from one DC sweep over a few codes."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from similar_cells import floorplan, linearity, spice  # noqa: E402
+from similar_cells.kit import SizingError  # noqa: E402
+from similar_cells.toml_text import read  # noqa: E402
+
+TARGET = ROOT / "design/dac8.target.toml"
+SIZES = ROOT / "build/netlists/sizes.spice"
+CELL = "dac8"
+PORTS = ["D7", "D6", "D5", "D4", "D3", "D2", "D1", "D0", "CLK", "IOUTP", "IOUTN", "IREF", "VDDA", "VDDD", "VSS"]
+CODES = [0, 3, 4, 127, 128, 252, 255]
+LINE_CODES = (128, 255)   # each cell's line runs through its currents at these codes
+SWITCH = "sg13_hv_nmos"
+SIDES = ("ioutp", "ioutn")
+TAIL = re.compile(r"(x[bu]\d+)_tail(?:__\S+)?", re.IGNORECASE)
+OUTPUT = re.compile(r"(ioutp|ioutn)(?:__\S+)?", re.IGNORECASE)
+SWEEP = "static_sweep.txt"  # written by the deck with wrdata
+PROBES = ["v(INDEX)", "v(CODE)", "v(IOUTP)", "v(IOUTN)", "v(LOAD)", "i(vpin)"]
+KCL_TOLERANCE_LSB = 0.1     # the switch fingers of a side against that side's load current
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class BadRun(Exception):
+    pass
+
+
+# INPUTS
+
+def read_settings(target_path, sizes_path):
+    try:
+        target = read(target_path, {"converter": ["unary_bits", "binary_bits", "full_scale_ma"],
+                                    "output": ["load_ohm"], "devices": ["kit"]}, "see design/dac8.target.toml")
+    except SizingError as error:
+        raise BadRun(str(error)) from None
+    return {"unary_bits": target["converter"]["unary_bits"], "binary_bits": target["converter"]["binary_bits"],
+            "full_scale_ma": target["converter"]["full_scale_ma"], "load_ohm": target["output"]["load_ohm"],
+            "kit": target["devices"]["kit"], "i_u": read_unit_current(sizes_path)}
+
+
+def read_unit_current(path):
+    """I_u in A from the .param i_u line of the sizes netlist."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BadRun(f"sizes netlist {path} can't be read: {error}; run make netlists") from None
+    found = re.findall(r"(?im)^\.param\s+i_u\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise BadRun(f"{path} does not hold one .param i_u line")
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", found[0].lower())
+    if not match:
+        raise BadRun(f"i_u = {found[0]} in {path} is not a number")
+    value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    if not (math.isfinite(value) and value > 0):
+        raise BadRun(f"i_u = {found[0]} in {path} is not a positive current")
+    return value
+
+
+# NETLIST
+
+def logical_lines(text):
+    """Lines of a SPICE netlist with continuations joined and comments dropped, as (line number, words)."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        stripped = raw.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise BadRun(f"line {number} continues nothing")
+            lines[-1][1].extend(stripped[1:].split())
+        else:
+            lines.append((number, stripped.split()))
+    return lines
+
+
+def read_netlist(path):
+    """Ports of the flat dac8 and its kit devices as (name, nets, model), in the netlist's order."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BadRun(f"netlist {path} can't be read: {error}") from None
+
+    ports, devices, inside = None, [], False
+    for number, words in logical_lines(text):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if inside:
+                raise BadRun(f"{path} line {number} opens a subcircuit inside {CELL}, but the netlist must be flat")
+            if len(words) > 1 and words[1].lower() == CELL:
+                if ports is not None:
+                    raise BadRun(f"{path} defines {CELL} twice")
+                ports, inside = words[2:], True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            # Extraction writes every device with its sizes, so a line without them was cut short
+            first = next((k for k, word in enumerate(words) if "=" in word), len(words))
+            plain, parameters = words[:first], words[first:]
+            if len(plain) < 3 or not parameters or any("=" not in word for word in parameters):
+                raise BadRun(f"{path} line {number} is not a device with nets, a model and sizes: {' '.join(words)}")
+            name, nets, model = plain[0], plain[1:-1], plain[-1]
+            if model.lower() == SWITCH and len(nets) != 4:
+                raise BadRun(f"{path} line {number} gives {SWITCH} {name} {len(nets)} nets, not 4")
+            devices.append((name, nets, model))
+
+    if ports is None:
+        raise BadRun(f"{path} holds no subcircuit {CELL}")
+    if inside:
+        raise BadRun(f"{path} never closes the subcircuit {CELL}")
+    if sorted(port.upper() for port in ports) != sorted(PORTS):
+        raise BadRun(f"{CELL} in {path} has the ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    return ports, devices
+
+
+def pick_switches(devices, unary_bits, binary_bits):
+    """Switch fingers of every cell on each side, {cell: {side: [(device, order)]}}.
+
+    A finger is a device whose two diffusion terminals are a cell's tail and an output, either of them a
+    piece of the net. Magic lists source and drain of a symmetric device in no fixed order, so both
+    orders count, and order records which terminal came first.
+    """
+    cells = floorplan.cells(unary_bits, binary_bits)
+    known = {name for name, _, _ in cells}
+    found = {name: {side: [] for side in SIDES} for name in known}
+    for name, nets, model in devices:
+        if model.lower() != SWITCH:
+            continue
+        drain, source = nets[0], nets[2]
+        for tail_net, output_net, order in ((source, drain, "output first"), (drain, source, "tail first")):
+            tail, output = TAIL.fullmatch(tail_net), OUTPUT.fullmatch(output_net)
+            if tail and output:
+                cell = tail.group(1).lower()
+                if cell not in known:
+                    raise BadRun(f"{name} switches the tail of {cell}, which the converter does not have")
+                found[cell][output.group(1).lower()].append((name, order))
+
+    # n units, n fingers a side
+    wrong = []
+    for cell, units, _ in cells:
+        counts = {side: len(found[cell][side]) for side in SIDES}
+        if sum(counts.values()) != 2 * units or any(count != units for count in counts.values()):
+            wrong.append(f"{cell} has {counts['ioutp']} + {counts['ioutn']} fingers, not {units} + {units}")
+    if wrong:
+        raise BadRun("switch fingers between tails and outputs: " + "; ".join(wrong))
+    return found
+
+
+def fingers(switches):
+    return [device for cell in switches.values() for side in SIDES for device, _ in cell[side]]
+
+
+# DECK
+
+def vector(device):
+    """ngspice's drain-current vector of a kit device of the converter instance xdut."""
+    return f"@n.xdut.{device.lower()}.n{SWITCH}[ids]"
+
+
+def wrapped(words, first, width=100):
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return lines + [line]
+
+
+def deck(header, netlist, ports, switches, settings):
+    nets = {port.upper(): ("0" if port.upper() == "VSS" else port.upper()) for port in ports}
+
+    def table(levels):
+        return ", ".join(f"{index}, {level}" for index, level in enumerate(levels))
+
+    saved = PROBES + [vector(device) for device in fingers(switches)]
+    lines = [
+        f"dac8 static sweep over codes {' '.join(map(str, CODES))}, written by benches/static.py",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* CODE SOURCE",
+        "* One dc sweep of vindex steps the code and its bits through the listed codes. Each bit follows the",
+        "* index source itself. With bits rounded by floor() from the code node the ss sweep had not finished",
+        "* after 18 minutes, against 77 s this way.",
+        "vindex INDEX 0 0",
+        f"bcode CODE 0 v = pwl(v(INDEX), {table(CODES)})",
+        *(f"bbit{k} D{k} 0 v = {{vdd}}*pwl(v(INDEX), {table([(code >> k) & 1 for code in CODES])})"
+          for k in range(7, -1, -1)),
+        "",
+        "* SUPPLIES",
+        "* Every latch is transparent while CLK is low.",
+        "vanalog ANALOG 0 {vdd}",
+        "vpin ANALOG VDDA 0",
+        "vdigital VDDD 0 {vdd}",
+        "vclk CLK 0 0",
+        "",
+        "* FIXTURES",
+        "* The loads hang on a supply of their own at the VDDA voltage, so the VDDA pin's source carries only",
+        "* what the chip draws from the pin.",
+        "vload LOAD 0 {vdd}",
+        f"rloadp LOAD IOUTP {settings['load_ohm']}",
+        f"rloadn LOAD IOUTN {settings['load_ohm']}",
+        f"iref 0 IREF {4 * settings['i_u']!r}",
+        "",
+        *wrapped([nets[port.upper()] for port in ports] + [CELL], "xdut"),
+        "",
+        "* SOLVER",
+        "* KLU and a 1 TOhm shunt from every node, as the plan's specification sets them for this sweep.",
+        ".option klu rshunt=1e12",
+        *wrapped(saved, ".save"),
+        "",
+        ".control",
+        "set num_threads=1",
+        f"dc vindex 0 {len(CODES) - 1} 1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        *wrapped(saved, f"wrdata {SWEEP}"),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# SWEEP
+
+def read_sweep(path, devices):
+    """One row per code of the sweep, each {column: value}, after checking the codes and the columns."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise BadRun(f"sweep results {path} not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise BadRun(f"sweep results {path} can't be read: {error}") from None
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise BadRun(f"{path} is empty")
+
+    # Header
+    header = [word.lower() for word in lines[0][1]]
+    needed = [probe.lower() for probe in PROBES] + [vector(device) for device in devices]
+    missing = [name for name in needed if name not in header]
+    if missing:
+        raise BadRun(f"{path} has no column {', '.join(missing[:5])}" + (" and more" if len(missing) > 5 else ""))
+    if len(set(header)) != len(header):
+        raise BadRun(f"{path} repeats a column")
+
+    # Codes
+    rows = []
+    for number, words in lines[1:]:
+        try:
+            if len(words) != len(header):
+                raise ValueError
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BadRun(f"{path} line {number} is not {len(header)} numbers") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BadRun(f"{path} line {number} has a value that is not a finite number")
+        rows.append(dict(zip(header, values)))
+    if len(rows) != len(CODES):
+        raise BadRun(f"{path} holds {len(rows)} sweep points, not {len(CODES)}")
+    codes = [row["v(code)"] for row in rows]
+    if any(abs(code - wanted) > 1e-6 for code, wanted in zip(codes, CODES)):
+        raise BadRun(f"{path} holds the codes {' '.join(f'{code:g}' for code in codes)}, "
+                     f"not {' '.join(map(str, CODES))}")
+    return {code: row for code, row in zip(CODES, rows)}
+
+
+# FIGURES
+
+def output_currents(row, load_ohm):
+    return ((row["v(load)"] - row["v(ioutp)"]) / load_ohm, (row["v(load)"] - row["v(ioutn)"]) / load_ohm)
+
+
+def side_currents(row, switches):
+    """Sum of the fingers' drain currents of each cell on each side at one code."""
+    # The kit's PSP model reports ids in the direction that the channel conducts, whichever diffusion the
+    # netlist lists first, so a finger listed tail first reads as positive as one listed output first.
+    # Both orders therefore count with the same sign, and check_fingers holds the sums to the loads.
+    return {cell: {side: sum(row[vector(device)] for device, _ in fingers[side]) for side in SIDES}
+            for cell, fingers in switches.items()}
+
+
+def check_fingers(sweep, switches, settings):
+    """The fingers of a side carry that side's load current at every code."""
+    tolerance = KCL_TOLERANCE_LSB * settings["i_u"]
+    for code, row in sweep.items():
+        cells = side_currents(row, switches)
+        for side, load in zip(SIDES, output_currents(row, settings["load_ohm"])):
+            fingers = sum(cell[side] for cell in cells.values())
+            if abs(fingers - load) > tolerance:
+                raise BadRun(f"at code {code} the switch fingers on {side.upper()} carry {1e6 * fingers:.4f} uA "
+                             f"but its load {1e6 * load:.4f} uA")
+
+
+def full_scale(sweep, load_ohm, target_ma):
+    """IOUTP + IOUTN in mA at the listed code farthest from the target, the first of equal ones."""
+    totals = [1e3 * sum(output_currents(row, load_ohm)) for row in sweep.values()]
+    return max(totals, key=lambda total: abs(total - target_ma))
+
+
+def analog_current(sweep, load_ohm, i_ref):
+    """VDDA pin current plus both output currents plus IREF in mA, the largest over the listed codes."""
+    return max(1e3 * (row["i(vpin)"] + sum(output_currents(row, load_ohm)) + i_ref) for row in sweep.values())
+
+
+def cell_points(sweep, switches, settings):
+    """The loop's two points of each cell: the voltage of the side it is on, and its current there."""
+    on = linearity.switched_on(settings["unary_bits"], settings["binary_bits"])
+    names = linearity.cell_names(settings["unary_bits"], settings["binary_bits"])
+    points = {name: [] for name in names}
+    for code in LINE_CODES:
+        row = sweep[code]
+        cells = side_currents(row, switches)
+        for k, name in enumerate(names):
+            side = "ioutp" if on[code, k] else "ioutn"
+            current = cells[name][side]
+            if current <= 0:
+                raise BadRun(f"{name} carries {current:g} A on {side.upper()} at code {code}, where it is on")
+            points[name].append((row[f"v({side})"], current))
+    return points
+
+
+def carry_agreement(sweep, result, load_ohm):
+    """Largest difference in LSB between the transistor level and the loop: steps 3 to 4 and 127 to 128, INL at 128."""
+    outputs = {code: output_currents(row, load_ohm)[0] for code, row in sweep.items()}
+    lsb = (outputs[255] - outputs[0]) / 255
+    if not lsb > 0:
+        raise BadRun(f"IOUTP falls from code 0 to code 255 ({1e3 * outputs[0]:g} to {1e3 * outputs[255]:g} mA)")
+    differences = [(outputs[4] - outputs[3]) / lsb - 1 - result.dnl[3],
+                   (outputs[128] - outputs[127]) / lsb - 1 - result.dnl[127],
+                   (outputs[128] - outputs[0]) / lsb - 128 - result.inl[128]]
+    return max(abs(difference) for difference in differences)
+
+
+def figures(sweep, switches, settings, vdda):
+    check_fingers(sweep, switches, settings)
+    points = cell_points(sweep, switches, settings)
+    try:
+        result = linearity.loop(points, vdda, settings["load_ohm"], settings["unary_bits"], settings["binary_bits"])
+    except ValueError as error:
+        raise BadRun(str(error)) from None
+    return {"inl_lsb": result.inl_lsb, "inl_code": result.inl_code, "dnl_lsb": result.dnl_lsb,
+            "dnl_code": result.dnl_code,
+            "full_scale_ma": full_scale(sweep, settings["load_ohm"], settings["full_scale_ma"]),
+            "analog_ma": analog_current(sweep, settings["load_ohm"], 4 * settings["i_u"]),
+            "carry_agreement_lsb": carry_agreement(sweep, result, settings["load_ohm"])}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--target", default=TARGET, type=Path)
+    parser.add_argument("--sizes", default=SIZES, type=Path)
+    args = parser.parse_args(argv)
+    try:
+        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BadRun(f"{', '.join(missing)} not set; signoff runs this bench")
+        run, header, netlist = (Path(os.environ[name]) for name in names[:3])
+        try:
+            vdda = float(os.environ["SIGNOFF_VDD"])
+        except ValueError:
+            raise BadRun(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']} is not a number") from None
+        settings = read_settings(args.target, args.sizes)
+
+        # Fingers, deck and sweep
+        ports, devices = read_netlist(netlist)
+        switches = pick_switches(devices, settings["unary_bits"], settings["binary_bits"])
+        text = deck(header, netlist, ports, switches, settings)
+        (run / SWEEP).unlink(missing_ok=True)  # a sweep left from an earlier run must not stand in for this one
+        try:
+            spice.run(settings["kit"], text, run, "static")
+        except SizingError as error:
+            raise BadRun(str(error)) from None
+        found = figures(read_sweep(run / SWEEP, fingers(switches)), switches, settings, vdda)
+    except BadRun as error:
+        print(f"static: error: {error}", file=sys.stderr)
+        return 1
+    return spice.print_figures("static", found)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
