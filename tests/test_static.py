@@ -289,12 +289,17 @@ def test_missing_sweep_fails(tmp_path):
 def run_bench(tmp_path, netlist=DAC8, extra_path=None):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=3.3\n")
+
+    # CI runs the tests before `make netlists`, so the bench gets a sizes netlist of its own
+    sizes = tmp_path / "sizes.spice"
+    sizes.write_text(".param i_u=7.8431u\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
                        SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="3.3", SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27",
                        SIGNOFF_SEED="")
     if extra_path:
         environment["PATH"] = f"{extra_path}{os.pathsep}{environment['PATH']}"
-    return subprocess.run([sys.executable, BENCH], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return subprocess.run([sys.executable, BENCH, "--sizes", str(sizes)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
 
 
 def test_failed_simulation_exits_non_zero(tmp_path):
