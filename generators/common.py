@@ -79,13 +79,12 @@ def command(program: str, description: str, build, keys=None, argv=None) -> int:
     args = parser.parse_args(argv)
 
     # every file is built before any is written, so bad input writes nothing
-    if keys is None:
-        files = build()
-    else:
-        try:
-            sizes = read_sizes(args.sizes, keys)
-        except BadInput as error:
-            print(f"{program}: error: {error}", file=sys.stderr)
-            return 1
-        files = build(sizes, shown(args.sizes))
+    try:
+        if keys is None:
+            files = build()
+        else:
+            files = build(read_sizes(args.sizes, keys), shown(args.sizes))
+    except BadInput as error:
+        print(f"{program}: error: {error}", file=sys.stderr)
+        return 1
     return write(program, files, args.out)

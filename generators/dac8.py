@@ -70,11 +70,7 @@ def files(sizes: dict, source: str) -> dict:
 
 
 def main(argv=None) -> int:
-    try:
-        return common.command("dac8", __doc__.splitlines()[0], files, SIZES_KEYS, argv)
-    except common.BadInput as error:
-        print(f"dac8: error: {error}", file=sys.stderr)
-        return 1
+    return common.command("dac8", __doc__.splitlines()[0], files, SIZES_KEYS, argv)
 
 
 if __name__ == "__main__":

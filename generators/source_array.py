@@ -82,11 +82,7 @@ def files(sizes: dict, source: str) -> dict:
 
 # COMMAND
 def main(argv=None) -> int:
-    try:
-        return common.command("source_array", __doc__.splitlines()[0], files, SIZES_KEYS, argv)
-    except common.BadInput as error:
-        print(f"source_array: error: {error}", file=sys.stderr)
-        return 1
+    return common.command("source_array", __doc__.splitlines()[0], files, SIZES_KEYS, argv)
 
 
 if __name__ == "__main__":
