@@ -9,7 +9,7 @@ vcell VDDC 0 {vdd}
 iref 0 IREF {4*i_u}
 
 * BIAS BLOCK AND DECOUPLING
-xbias IREF VBIAS VCAS VSWH VSWL VDDA VDDD 0 bias
+xbias IREF VBIAS VCAS VSWH VSWL VDDA VDDD 0 0 bias
 xdecap VSWH VSWL 0 rail_decap
 
 * UNIT SOURCE ON THE GATE LINE

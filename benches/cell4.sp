@@ -12,7 +12,7 @@ xdiode VBIAS VBIAS 0 0 sg13_hv_nmos w={w_u} l={l_u} m=64 mm_ok=0
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vdd}
 iref 0 IREF {4*i_u}
-xbias IREF GATEREF VCAS VSWH VSWL VDDA VDDD 0 bias
+xbias IREF GATEREF VCAS VSWH VSWL VDDA VDDD 0 0 bias
 xdecap VSWH VSWL 0 rail_decap
 
 * INPUTS

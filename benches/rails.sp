@@ -11,7 +11,7 @@ iref 0 IREF {4*i_u}
 
 * BIAS BLOCK AND DECOUPLING
 * vhigh and vlow carry the switch array's current on each rail.
-xbias IREF VBIAS VCAS VSWH VSWL VDDA VDDD 0 bias
+xbias IREF VBIAS VCAS VSWH VSWL VDDA VDDD 0 0 bias
 xdecap VSWH VSWL 0 rail_decap
 vhigh VSWH SWH 0
 vlow VSWL SWL 0

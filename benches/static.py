@@ -20,10 +20,14 @@ PORTS = ["D7", "D6", "D5", "D4", "D3", "D2", "D1", "D0", "CLK", "IOUTP", "IOUTN"
 CODES = [0, 3, 4, 127, 128, 252, 255]
 POINTS = [code for code in CODES for _ in range(2)]  # each code held for two points of the sweep
 LINE_CODES = (128, 255)   # each cell's line runs through its currents at these codes
-SWITCH = "sg13_hv_nmos"
+NMOS = "sg13_hv_nmos"
 SIDES = ("ioutp", "ioutn")
 TAIL = re.compile(r"(x[bu]\d+)_tail(?:__\S+)?", re.IGNORECASE)
 OUTPUT = re.compile(r"(ioutp|ioutn)(?:__\S+)?", re.IGNORECASE)
+DIODE_DRAIN = re.compile(r"xbias_dsrc(?:__\S+)?", re.IGNORECASE)   # between the IREF diode and its cascodes
+GATE_LINE = re.compile(r"iref(?:__\S+)?", re.IGNORECASE)           # VBIAS is the port IREF in dac8
+GROUND = re.compile(r"vss(?:__\S+)?", re.IGNORECASE)
+DIODE_DEVICES = 4   # unit devices of the IREF diode, which carries 4 I_u
 SWEEP = "static_sweep.txt"  # written by the deck with wrdata
 MEASURED = "dac8_measured.spice"  # the extracted netlist with an ammeter at each finger's drain
 LINEARITY = "linearity.csv"   # the loop's INL and DNL at every code, for the datasheet's plot
@@ -114,8 +118,8 @@ def read_netlist(path):
             if len(plain) < 3 or not parameters or any("=" not in word for word in parameters):
                 raise BadRun(f"{path} line {number} is not a device with nets, a model and sizes: {' '.join(words)}")
             name, nets, model = plain[0], plain[1:-1], plain[-1]
-            if model.lower() == SWITCH and len(nets) != 4:
-                raise BadRun(f"{path} line {number} gives {SWITCH} {name} {len(nets)} nets, not 4")
+            if model.lower() == NMOS and len(nets) != 4:
+                raise BadRun(f"{path} line {number} gives {NMOS} {name} {len(nets)} nets, not 4")
             devices.append((name, nets, model))
 
     if ports is None:
@@ -138,7 +142,7 @@ def pick_switches(devices, unary_bits, binary_bits):
     known = {name for name, _, _ in cells}
     found = {name: {side: [] for side in SIDES} for name in known}
     for name, nets, model in devices:
-        if model.lower() != SWITCH:
+        if model.lower() != NMOS:
             continue
         drain, source = nets[0], nets[2]
         for tail_net, output_net, order in ((source, drain, "output first"), (drain, source, "tail first")):
@@ -162,6 +166,38 @@ def pick_switches(devices, unary_bits, binary_bits):
 
 def fingers(switches):
     return [device for cell in switches.values() for side in SIDES for device, _ in cell[side]]
+
+
+def pick_reference(devices):
+    """Nets of the IREF diode's sources, one for each of its devices.
+
+    A device of the diode has its gate on IREF and one diffusion terminal on xbias_dsrc, either of them a
+    piece, in either order, and its other diffusion terminal must be a piece of VSS. The line VSSREF of the
+    bias block is a piece of VSS in dac8.
+    """
+    found = []
+    for name, nets, model in devices:
+        if model.lower() != NMOS or not GATE_LINE.fullmatch(nets[1]):
+            continue
+        for near, far in ((nets[0], nets[2]), (nets[2], nets[0])):
+            if DIODE_DRAIN.fullmatch(near):
+                if not GROUND.fullmatch(far):
+                    raise BadRun(f"{name} of the IREF diode has its source on {far}, not on a piece of VSS")
+                found.append(far)
+                break
+    if len(found) != DIODE_DEVICES:
+        raise BadRun(f"the netlist has {len(found)} devices of the IREF diode (gate on IREF, a diffusion terminal "
+                     f"on xbias_dsrc), not {DIODE_DEVICES}")
+    return found
+
+
+def node_vector(net):
+    """Voltage of a net inside the converter instance xdut, or None for the port VSS, which the deck grounds."""
+    return None if net.upper() == "VSS" else f"v(xdut.{net.lower()})"
+
+
+def reference_vectors(nets):
+    return sorted({node_vector(net) for net in nets} - {None})
 
 
 # AMMETERS
@@ -230,13 +266,13 @@ def wrapped(words, first, width=100):
     return lines + [line]
 
 
-def deck(header, netlist, ports, switches, settings):
+def deck(header, netlist, ports, switches, settings, reference=()):
     nets = {port.upper(): ("0" if port.upper() == "VSS" else port.upper()) for port in ports}
 
     def table(levels):
         return ", ".join(f"{index}, {level}" for index, level in enumerate(levels))
 
-    saved = PROBES + [vector(device) for device in fingers(switches)]
+    saved = PROBES + [vector(device) for device in fingers(switches)] + reference_vectors(reference)
     lines = [
         f"dac8 static sweep over codes {' '.join(map(str, CODES))}, written by benches/static.py",
         f".include {header}",
@@ -290,7 +326,7 @@ def deck(header, netlist, ports, switches, settings):
 
 # SWEEP
 
-def read_sweep(path, devices):
+def read_sweep(path, devices, reference=()):
     """One row per code of the sweep, each {column: value}, after checking the codes and the columns."""
     try:
         text = Path(path).read_text()
@@ -304,7 +340,8 @@ def read_sweep(path, devices):
 
     # Header
     header = [word.lower() for word in lines[0][1]]
-    needed = [probe.lower() for probe in PROBES] + [vector(device) for device in devices]
+    needed = [probe.lower() for probe in PROBES] + [vector(device) for device in devices] + \
+        reference_vectors(reference)
     missing = [name for name in needed if name not in header]
     if missing:
         raise BadRun(f"{path} has no column {', '.join(missing[:5])}" + (" and more" if len(missing) > 5 else ""))
@@ -406,12 +443,18 @@ def carry_agreement(sweep, result, load_ohm):
     return max(abs(difference) for difference in differences)
 
 
+def reference_ground(row, reference):
+    """Voltage in mV of the IREF diode's source farthest from the VSS pin, with its sign."""
+    volts = [0.0 if node_vector(net) is None else row[node_vector(net)] for net in reference]
+    return 1e3 * max(volts, key=abs)
+
+
 def digital_current(sweep):
     """VDDD pin current in mA, the largest over the listed codes."""
     return max(-1e3 * row["i(vdigital)"] for row in sweep.values())  # a source's current flows into its + node
 
 
-def figures(sweep, switches, settings, vdda):
+def figures(sweep, switches, settings, vdda, reference):
     """The printed figures, and the loop's result."""
     check_fingers(sweep, switches, settings)
     points = cell_points(sweep, switches, settings)
@@ -419,9 +462,11 @@ def figures(sweep, switches, settings, vdda):
         result = linearity.loop(points, vdda, settings["load_ohm"], settings["unary_bits"], settings["binary_bits"])
     except ValueError as error:
         raise BadRun(str(error)) from None
+    full_scale_ma = full_scale(sweep, settings["load_ohm"], settings["full_scale_ma"])
     return {"inl_lsb": result.inl_lsb, "inl_code": result.inl_code, "dnl_lsb": result.dnl_lsb,
-            "dnl_code": result.dnl_code,
-            "full_scale_ma": full_scale(sweep, settings["load_ohm"], settings["full_scale_ma"]),
+            "dnl_code": result.dnl_code, "full_scale_ma": full_scale_ma,
+            "full_scale_error_pct": 100 * abs(full_scale_ma / settings["full_scale_ma"] - 1),
+            "reference_ground_mv": reference_ground(sweep[255], reference),
             "analog_ma": analog_current(sweep, settings["load_ohm"], 4 * settings["i_u"]),
             "digital_ma": digital_current(sweep),
             "carry_agreement_lsb": carry_agreement(sweep, result, settings["load_ohm"])}, result
@@ -447,14 +492,16 @@ def main(argv=None):
         # Fingers, deck and sweep
         ports, devices = read_netlist(netlist)
         switches = pick_switches(devices, settings["unary_bits"], settings["binary_bits"])
+        reference = pick_reference(devices)
         (run / MEASURED).write_text(measured_netlist(netlist, switches))
-        text = deck(header, run / MEASURED, ports, switches, settings)
+        text = deck(header, run / MEASURED, ports, switches, settings, reference)
         (run / SWEEP).unlink(missing_ok=True)  # a sweep left from an earlier run must not stand in for this one
         try:
             spice.run(settings["kit"], text, run, "static")
         except SizingError as error:
             raise BadRun(str(error)) from None
-        found, result = figures(read_sweep(run / SWEEP, fingers(switches)), switches, settings, vdda)
+        sweep = read_sweep(run / SWEEP, fingers(switches), reference)
+        found, result = figures(sweep, switches, settings, vdda, reference)
         linearity.write_table(run / LINEARITY, result)
     except BadRun as error:
         print(f"static: error: {error}", file=sys.stderr)

@@ -13,8 +13,8 @@ import common  # noqa: E402
 GENERATOR = "generators/bias.py"
 
 PORTS = {
-    "bias": ["IREF", "VBIAS", "VCAS", "VSWH", "VSWL", "VDDA", "VDDD", "VSS"],
-    "bias_direct": ["VBIAS", "VCAS", "VSWH", "VSWL", "VDDA", "VDDD", "VSS"],
+    "bias": ["IREF", "VBIAS", "VCAS", "VSWH", "VSWL", "VDDA", "VDDD", "VSS", "VSSREF"],
+    "bias_direct": ["VBIAS", "VCAS", "VSWH", "VSWL", "VDDA", "VDDD", "VSS", "VSSREF"],
     "rail_decap": ["VSWH", "VSWL", "VSS"],
 }
 
@@ -87,11 +87,13 @@ def bias_devices(sizes: dict, line: bool = True) -> list[Device]:
         devices.append(Device(name, "pmos", d, g, s, b, size[0], size[1], fingers))
 
     # IREF diode, a copy of the array's source tile with diode-connected sources
+    # Its sources return on VSSREF, which carries the diode's current alone, so that the rail followers'
+    # return can't lift them above the array's sources (design review R23).
     diode = "IREF" if line else "VBIAS"
     if line:
         nmos("mline", "IREF", "VDDA", "VBIAS", LINE)
     for k in range(4):
-        nmos(f"mdsrc{k}", "dsrc", "VBIAS", "VSS", unit_size)
+        nmos(f"mdsrc{k}", "dsrc", "VBIAS", "VSSREF", unit_size)
         nmos(f"mdcas{k}", diode, "VCAS", "dsrc", cascode_size)
 
     # VCAS branch on VDDA

@@ -35,7 +35,9 @@ def dac8(sizes: dict) -> h.Module:
         return nets[name]
 
     # The IREF pin drives the diode of bias_direct, so the gate line VBIAS of the cells is the port IREF.
+    # The diode's own ground VSSREF joins VSS in the source array's band, on a line of its own.
     nets["VBIAS"] = nets["IREF"]
+    nets["VSSREF"] = nets["VSS"]
     tails = {name: net(name) for name in switch_array.tails()}
 
     # arrays

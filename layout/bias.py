@@ -17,6 +17,8 @@ TAP_HEIGHT = 1.0      # ntap1 1 um tall for NBL.a
 TAP_GAP = 0.80        # active to the tap bus, pSD.j1 and pSD.i1 (0.40) with room
 WELL_MARGIN = 0.70    # NWell beyond the ntap bus and the pmos actives, NW.e1 and NW.c1 (0.62)
 PORT_PAD = (0.60, 0.29)
+BUS_WIDTH = 6.0       # Metal5 VSS bus over the channel, from the port edge
+BUS_STEP = 2.0        # via stacks from the VSS track up to the bus
 
 # Devices of each row from the left, the pmos row in wells named by their net
 NMOS_ROW = ["mline", "mdsrc0", "mdcas0", "mdsrc1", "mdcas1", "mdsrc2", "mdcas2", "mdsrc3", "mdcas3",
@@ -131,6 +133,23 @@ def strips_to_bus(canvas, placed, net, bus):
                 canvas.rect("Metal1", (strip[0], low, strip[2], high))
 
 
+def vss_bus(canvas, y, span, left, stubs):
+    """A Metal5 bus over the channel from the port edge, joined to the VSS track by via stacks.
+
+    The rail followers return 2.3 mA on VSS. With the 0.24 um track alone, the extracted dac8 held the whole
+    block's ground, and so the IREF diode's body, 39 mV above the VSS pin at tt (design review R23). The
+    stacks keep clear of the Via3 pads that the pmos row's VSS stubs already have on the track.
+    """
+    bottom = y - TRACK_PITCH / 2
+    canvas.rect("Metal5", (left, bottom, span[1] + 0.145, bottom + BUS_WIDTH))
+    x = span[0] + 0.5
+    while x < span[1] - 0.2:
+        if all(abs(x - stub) > 0.6 for stub in stubs):
+            draw.via(canvas, x, y, "Metal3", "Metal5", pads={"Metal3": (0.29, TRACK_WIDTH), "Metal4": (0.50, 0.29),
+                                                             "Metal5": (0.29, 0.29)})
+        x += BUS_STEP
+
+
 # CELL
 def bias_layout(sizes, top="bias", line=True):
     """The bias cell, or with line False the variant without mline, whose ports are those of top."""
@@ -153,9 +172,10 @@ def bias_layout(sizes, top="bias", line=True):
     ptap = draw.tap_bus(canvas, "ptap1", x0 - 1.0, right + 0.5, 0.0, TAP_HEIGHT)
     strips_to_bus(canvas, nmos, "VSS", ptap)
 
-    # channel, one track for each net
+    # Channel, one track for each net. VSS takes the lowest, so that the level above can widen its line
+    # downwards from the port for the rail followers' return.
     nets = sorted({net for spec in specs.values() for net in (spec.d, spec.g, spec.s)},
-                  key=lambda net: (net not in ports, net))
+                  key=lambda net: (net not in ports, net != "VSS", net))
     channel = draw.snap(nmos_top + 1.4)
     tracks = tracks_for(nets, channel)
     channel_top = channel + len(nets) * TRACK_PITCH
@@ -196,6 +216,8 @@ def bias_layout(sizes, top="bias", line=True):
     for net, (low, high) in spans.items():
         y = tracks[net]
         rect("Metal3", (low - 0.145, y - TRACK_WIDTH / 2, high + 0.145, y + TRACK_WIDTH / 2))
+    vss_bus(canvas, tracks["VSS"], spans["VSS"], port_x - PORT_PAD[0] / 2,
+            [x for device in pmos for net, x, _ in device.terminals if net == "VSS"])
 
     draw.thick_oxide(canvas, (x0 - 1.0, 0.0, right + 0.5, ntap_y + TAP_HEIGHT))
     draw.to_origin(canvas)

@@ -6,6 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bias  # noqa: E402
 import draw  # noqa: E402
 import floorplan  # noqa: E402
 import switch_array  # noqa: E402
@@ -20,7 +21,8 @@ SUPPLY = 0.80            # Metal3 supply lines over the switch array
 COLUMN = 1.00            # Metal4 columns of VDDA, and of the lines under the source array
 SUPPLY_COLUMN = 2.50     # Metal4 columns of VSWH, VSWL, VDDD and VSS
 DECAP_LINE = 3.00        # Metal3 lines from rail_decap's spines to the columns
-VSS_LINE = 2.50          # Metal3 line from the bias block's VSS to the source array's band
+RETURN = 2.50            # Metal3 and Metal5 return of the rail followers from the bias block's VSS to the pin
+REFERENCE = 1.00         # Metal3 and Metal4 line from the IREF diode's VSSREF to the source array's band
 PIN_LENGTH = 0.50
 
 # FLOORPLAN
@@ -34,7 +36,8 @@ VBIAS_Y, VCAS_Y = -20.5, -21.5
 DECODER_X = {"rows": 2.5, "columns": 50.0, "dummy": 100.0}
 DECAP_LINES = {"VSWH": 180.0, "VSWL": 184.0, "VSS": 188.0}   # in rail_decap's own frame
 COLUMNS = {"VDDA": -50.0, "VBIAS": -48.5, "VCAS": -47.5, "VSWL": -45.0, "VSWH": -41.5, "VDDD": -38.0,
-           "VSS": -34.5}
+           "VSS": -34.5, "VSSREF": -28.0}
+RETURN_X = (-32.9, -30.4)  # the followers' return down to the bottom edge, on Metal5
 
 # FILL
 # Each filler layer takes squares of size at pitch, kept away from the drawn layers named, by the distance
@@ -160,6 +163,43 @@ def fill(canvas):
         top.fill_region(free, cell.cell_index(), db.Box(0, 0, draw.dbu(pitch), draw.dbu(pitch)), None)
 
 
+def reference_ground(canvas, column, port_y, source):
+    """VSSREF up its own column and across to the source array's band next to the centre row.
+
+    The line carries the IREF diode's current alone, so the diode's sources stand at the band's potential
+    there, near the mean of the array's sources (design review R23). It widens once the VDDD line below has
+    ended and turns on via arrays, since a lone via of 9 Ohm would take 0.28 mV of the diode's 31.4 uA.
+    """
+    half = REFERENCE / 2
+    y = draw.snap((source[1] + source[3]) / 2)
+    hline(canvas, "Metal3", COLUMNS["VDDD"] + 0.8, column + half, port_y, REFERENCE)
+    vline(canvas, "Metal4", column, port_y - half, y + half, REFERENCE)
+    hline(canvas, "Metal3", column - half, source[0] + 1.5, y, REFERENCE)
+    for turn in (port_y, y):
+        via_array(canvas, (column - half, turn - half, column + half, turn + half), "Metal3", "Metal4")
+
+
+def follower_return(canvas, port_y, band_left):
+    """The bias block's VSS on wide lines to the VSS pin, apart from VSSREF and the band next to the sources.
+
+    The rail followers' 2.3 mA returns this way. The block's Metal5 bus runs on from its edge, and a Metal3
+    line widens downwards from the port, where VSS has the lowest track. Both join the VSS column and go
+    down on Metal5 into the pin's bottom corner.
+    """
+    top = port_y + LINE / 2
+    bus = port_y - bias.TRACK_PITCH / 2
+    canvas.rect("Metal5", (LEFT - 0.5, bus, RETURN_X[1], bus + bias.BUS_WIDTH))
+    line = (LEFT + 0.05, top - RETURN, RETURN_X[1], top)
+    canvas.rect("Metal3", line)
+    column = COLUMNS["VSS"]
+    via_block(canvas, (column - SUPPLY_COLUMN / 2, line[1], column + SUPPLY_COLUMN / 2, line[3]), "Metal3",
+              "Metal4")
+    canvas.rect("Metal4", (column - SUPPLY_COLUMN / 2, line[1], column + SUPPLY_COLUMN / 2, line[3]))
+    via_block(canvas, (RETURN_X[0], line[1], RETURN_X[1], line[3]), "Metal3", "Metal5")
+    canvas.rect("Metal5", (RETURN_X[0], BOTTOM, RETURN_X[1], bus + bias.BUS_WIDTH))
+    canvas.rect("Metal5", (RETURN_X[0], BOTTOM, band_left, BOTTOM + RETURN))
+
+
 def straps(switch_pins):
     """The switch array's left straps, the VSS strap on its right and the output straps, as (x1, x2)."""
     half = switch_array.STRAP_WIDTH / 2
@@ -220,20 +260,20 @@ def dac8(sizes):
         port_x, port_y = LEFT - x, bias_y + y
         column = COLUMNS[net]
         hline(canvas, "Metal3", port_x - 0.145, column + 0.31, port_y)
-        draw.via(canvas, column, port_y, "Metal3", "Metal4", pads={"Metal3": (0.62, LINE), "Metal4": PAD["Metal4"]})
-        if net in lows:
+        if net not in ("VSS", "VSSREF"):  # these two join their columns with via arrays
+            draw.via(canvas, column, port_y, "Metal3", "Metal4", pads={"Metal3": (0.62, LINE),
+                                                                       "Metal4": PAD["Metal4"]})
+        if net == "VSSREF":
+            reference_ground(canvas, column, port_y, source)
+            columns.append((net, column, port_y, (source[1] + source[3]) / 2))
+        elif net in lows:
             vline(canvas, "Metal4", column, port_y + 0.31, lows[net], LINE if net != "VDDA" else COLUMN)
             columns.append((net, column, lows[net], port_y))
         else:
             vline(canvas, "Metal4", column, port_y - 0.31, tops[net] + SUPPLY / 2, SUPPLY_COLUMN)
             columns.append((net, column, port_y, tops[net]))
         if net == "VSS":
-            # On along Metal3 to the source array's VSS band, widened upwards once the VSWH line above has
-            # ended. The rail followers' current returns this way, and on a 0.24 um line it lifted the bias
-            # block's ground by 41 mV.
-            hline(canvas, "Metal3", column, source[0] + 1.5, port_y)
-            start = COLUMNS["VSWH"] + 0.31 + 0.40
-            canvas.rect("Metal3", (start, port_y - LINE / 2, source[0] + 1.5, port_y - LINE / 2 + VSS_LINE))
+            follower_return(canvas, port_y, band_left)
 
     # VBIAS and VCAS under the source array to its spines
     spines = blocks.pins["source_array"]

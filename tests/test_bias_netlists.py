@@ -82,7 +82,7 @@ def test_netlist_ports_in_order(tmp_path):
     done = generate(SIZES, tmp_path)
     assert done.returncode == 0, done.stderr
     text = (tmp_path / "bias.spice").read_text()
-    assert "+ IREF VBIAS VCAS VSWH VSWL VDDA VDDD VSS" in text
+    assert "+ IREF VBIAS VCAS VSWH VSWL VDDA VDDD VSS VSSREF" in text
     assert "+ VSWH VSWL VSS" in (tmp_path / "rail_decap.spice").read_text()
 
 
@@ -164,7 +164,7 @@ def draw_layout(script, sizes, out):
 
 
 @pytest.mark.parametrize("script, cell, ports", [
-    ("layout/bias.py", "bias", "IREF VBIAS VCAS VSWH VSWL VDDA VDDD VSS"),
+    ("layout/bias.py", "bias", "IREF VBIAS VCAS VSWH VSWL VDDA VDDD VSS VSSREF"),
     ("layout/rail_decap.py", "rail_decap", "VSWH VSWL VSS"),
 ])
 def test_layouts_label_every_port(tmp_path, script, cell, ports):

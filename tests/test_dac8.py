@@ -104,6 +104,14 @@ def test_iref_pin_is_the_gate_line(built):
     assert found["xbias"][1]["VCAS"] == found["xsource"][1]["VCAS"] == "VCAS"
 
 
+def test_diode_ground_joins_vss_and_carries_the_diode_alone(built):
+    found = instances(built)
+    assert found["xbias"][1]["VSSREF"] == found["xbias"][1]["VSS"] == "VSS"
+    _, direct = netlist.read(built, "bias_direct")
+    on_reference = sorted(words[0] for words in direct if "VSSREF" in words[1:-1])
+    assert on_reference == ["xmdsrc0", "xmdsrc1", "xmdsrc2", "xmdsrc3"]
+
+
 def test_bias_direct_drops_mline_alone(built):
     _, direct = netlist.read(built, "bias_direct")
     _, signed_off = netlist.read(ROOT / "cells/bias.spice", "bias")

@@ -112,6 +112,70 @@ def test_finger_of_a_cell_the_converter_lacks_fails(tmp_path):
         static.pick_switches(devices, 6, 2)
 
 
+# REFERENCE GROUND
+
+def test_reference_nets_are_the_diode_sources_in_either_order():
+    _, devices = static.read_netlist(DAC8)
+    assert static.pick_reference(devices) == ["VSS__label14xt3321", "VSS__label14xt3323", "VSS", "VSS__label14xt3319"]
+
+
+def test_netlist_without_the_diode_fails(tmp_path):
+    path = tmp_path / "dac8.spice"
+    path.write_text(DAC8.read_text().replace("xbias_dsrc", "xbias_other"))
+    _, devices = static.read_netlist(path)
+    with pytest.raises(static.BadRun, match="0 devices of the IREF diode"):
+        static.pick_reference(devices)
+
+
+def test_diode_source_off_ground_fails(tmp_path):
+    path = tmp_path / "dac8.spice"
+    path.write_text(DAC8.read_text().replace("VSS__label14xt3323 VSS__label14xt3322", "VSSREF VSS__label14xt3322"))
+    _, devices = static.read_netlist(path)
+    with pytest.raises(static.BadRun, match="X1022 of the IREF diode has its source on VSSREF"):
+        static.pick_reference(devices)
+
+
+def test_netlist_without_the_ground_port_fails(tmp_path):
+    path = tmp_path / "dac8.spice"
+    path.write_text(DAC8.read_text().replace(" VDDA VDDD VSS\n", " VDDA VDDD\n", 1))
+    with pytest.raises(static.BadRun, match="has the ports"):
+        static.read_netlist(path)
+
+
+def test_reference_nets_are_saved_and_read(tmp_path):
+    ports, devices = static.read_netlist(DAC8)
+    switches = static.pick_switches(devices, 6, 2)
+    reference = static.pick_reference(devices)
+    text = static.deck("header.spice", "dac8.spice", ports, switches, SETTINGS, reference)
+    assert text.count("v(xdut.vss__label14xt3321)") == 2           # saved and written
+    assert "v(xdut.vss)" not in text                                # the port is the deck's ground
+
+    rows = rows_of(sweep_of(switches))
+    write_sweep(tmp_path / "sweep.txt", rows)
+    with pytest.raises(static.BadRun, match="no column v\\(xdut.vss__label14xt3319\\)"):
+        static.read_sweep(tmp_path / "sweep.txt", static.fingers(switches), reference)
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.4e-3, -0.9e-3, -0.9), (-0.9e-3, 0.4e-3, -0.9),
+                                                  (1.3e-3, 0.2e-3, 1.3), (0.2e-3, 1.3e-3, 1.3)])
+def test_reference_ground_is_the_source_farthest_from_the_pin(first, second, worst):
+    row = {"v(xdut.vss__1)": first, "v(xdut.vss__2)": second}
+    assert static.reference_ground(row, ["VSS__1", "VSS", "VSS__2"]) == pytest.approx(worst)
+
+
+def test_reference_ground_of_the_pin_itself_is_zero():
+    assert static.reference_ground({}, ["VSS", "vss"]) == 0
+
+
+@pytest.mark.parametrize("full_scale_ma, error_pct", [(2.061, 3.05), (1.939, 3.05), (2.0, 0.0)])
+def test_full_scale_error_is_against_2_ma_in_either_sense(full_scale_ma, error_pct):
+    switches = picked()
+    sweep = sweep_of(switches, lambda name, code: I_U * full_scale_ma / (1e3 * 255 * I_U))
+    found, _ = static.figures(sweep, switches, SETTINGS, VDDA, ["VSS"])
+    assert found["full_scale_ma"] == pytest.approx(full_scale_ma)
+    assert found["full_scale_error_pct"] == pytest.approx(error_pct)
+
+
 # AMMETERS
 
 def test_each_finger_reads_through_an_ammeter_at_its_drain():
@@ -219,7 +283,7 @@ def test_deck_sweeps_the_codes_once_with_the_fixtures():
 
 def test_ideal_converter_reads_no_error():
     switches = picked()
-    found, _ = static.figures(sweep_of(switches), switches, SETTINGS, VDDA)
+    found, _ = static.figures(sweep_of(switches), switches, SETTINGS, VDDA, ["VSS"])
     assert found["inl_lsb"] == pytest.approx(0, abs=1e-9)
     assert found["dnl_lsb"] == pytest.approx(0, abs=1e-9)
     assert found["carry_agreement_lsb"] == pytest.approx(0, abs=1e-9)
@@ -250,7 +314,7 @@ def test_digital_current_is_the_greatest_over_the_codes(first, second):
 def test_linearity_table_gives_every_code(tmp_path):
     switches = picked()
     sweep = sweep_of(switches, lambda name, code: I_U * (1.01 if name == "xu1" else 1))
-    _, result = static.figures(sweep, switches, SETTINGS, VDDA)
+    _, result = static.figures(sweep, switches, SETTINGS, VDDA, ["VSS"])
     linearity.write_table(tmp_path / "linearity.csv", result)
     lines = (tmp_path / "linearity.csv").read_text().splitlines()
     assert lines[0] == "code,output_ma,inl_lsb,dnl_lsb" and len(lines) == 257
@@ -272,7 +336,7 @@ def test_carry_agreement_reads_a_step_that_the_loop_lacks():
 
     # IOUTP at code 4 lower by 0.06 LSB on the load alone
     sweep[4]["v(ioutp)"] += LOAD_OHM * 0.06 * I_U
-    found, _ = static.figures(sweep, switches, SETTINGS, VDDA)
+    found, _ = static.figures(sweep, switches, SETTINGS, VDDA, ["VSS"])
     assert found["carry_agreement_lsb"] == pytest.approx(0.06, rel=1e-3)
 
 
