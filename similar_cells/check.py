@@ -232,7 +232,7 @@ def rail_deck(sizes, cells):
         lines.append(f".include {path}")
     lines += [
         f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}", f"vcells vddc 0 {vdd}", f"iref 0 iref {4 * sizes['unit']['i_ua']}u",
-        "xbias iref vbias vcas vswh vswl vdda vddd 0 bias",
+        "xbias iref vbias vcas vswh vswl vdda vddd 0 0 bias",
 
         # vhigh and vlow carry the array's current on each rail, vdh and vdl the decoupling's
         "xdecap dh dl 0 rail_decap", "vdh vswh dh 0", "vdl vswl dl 0", "vhigh vswh swh 0", "vlow vswl swl 0",
