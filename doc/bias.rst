@@ -8,7 +8,7 @@ Circuit
 
 The block has three bias branches, each of at most 4 I_u, and the two rail followers.
 
-- IREF diode. IREF (4 I_u = 31.4 µA, sunk into the chip) flows through four cascode replicas (W_u, 0.45 µm, gates on VCAS) into four diode-connected unit devices (W_u, L_u) whose gate is VBIAS. It is a copy of the array's source tile, and its devices lie as the array's, with the current along y. The cascodes keep the diodes' drains near the array's source drain, so a unit source at VDDA − 0.5 V copies I_u to 0.03 %. An nmos held on by VDDA (0.5 µm by 2 µm) joins the IREF pin to the gate line. It carries no DC current and keeps the pad and the gates of 256 sources on nets of their own. dac8 places the block as bias_direct, drawn without this nmos, so there the IREF pin drives the diode directly (dac8 datasheet, section Schematic).
+- IREF diode. IREF (4 I_u = 31.4 µA, sunk into the chip) flows through four cascode replicas (W_u, 0.45 µm, gates on VCAS) into four diode-connected unit devices (W_u, L_u) whose gate is VBIAS. It is a copy of the array's source tile, and its devices lie as the array's, with the current along y. The cascodes keep the diodes' drains near the array's source drain, so a unit source at VDDA − 0.5 V copies I_u to 0.03 %. The four diodes return their sources on a port of their own, VSSREF, which carries the diode's current and nothing else. An nmos held on by VDDA (0.5 µm by 2 µm) joins the IREF pin to the gate line. It carries no DC current and keeps the pad and the gates of 256 sources on nets of their own. dac8 places the block as bias_direct, drawn without this nmos, so there the IREF pin drives the diode directly (dac8 datasheet, section Schematic).
 - VCAS branch, on VDDA. A unit device on VBIAS sinks I_u from a pmos diode, whose mirror sources 2.5 I_u into a stack of five diode-connected cascode replicas over three diode-connected unit devices. The unit diodes run below I_u's density and sit about 0.1 V under VBIAS, which is where equation 15 puts the source drain at every corner. The cascode replicas add the cascode's V_GS with its body effect on top.
 - Reference branch, on VDDD. Four columns of 0.75 I_u each set the followers' gates.
 
@@ -20,6 +20,8 @@ The block has three bias branches, each of at most 4 I_u, and the two rail follo
 - Followers, on VDDD. Each rail has two pmos source followers (40 fingers of 10 µm by 0.5 µm, wells tied to the rail) and a pmos current source of 55 fingers that pulls it up. The pull-ups mirror a VDDD mirror leg of I_u, which gives the tool's follower_bias_ua of 1.23 mA. Of two followers on one rail the one with the lower gate carries the current, so VSWH is the lower of equation 16 and VDDD − 0.3 V, and VSWL the lower of the off level and the driver's limit, as in the tool's gate_biases.
 - Follower gates. Each gate has 2 pF of nmos capacitance to VSS (10 fingers of 10 µm by 5 µm), so that the followers' gate-source capacitance does not drag the gates with the rail. In a schematic trial of an earlier revision of the references, with ideal 2 pF on the gates, the error of the rails at the next falling edge fell from 13.6 mV to 9.8 mV on VSWH and from 14.9 mV to 11.5 mV on VSWL.
 - rail_decap. 32 nmos capacitors of 10 fingers of 10 µm by 5 µm on each rail, gates on the rail and the rest on VSS. Each rail has 16,000 µm² of gate against the tool's decoupling_pf of 61.37 pF, which is the worst step charge over 25 mV. The generator counts on 3.9 fF/µm², under the least density of 4.03 fF/µm² that the model gives at 1.78 V.
+
+The block has two grounds. VSS takes the substrate, the bodies and every other device, among them the rail followers, whose 2.3 mA it returns. VSSREF takes only the sources of the IREF diode. In dac8 VSSREF runs on a line of its own to the source array's VSS band next to its centre row, so the diode's sources stand where the array's sources stand, and VSS runs on a wide line of its own to the VSS pin (dac8 datasheet, section Layout). In the first top layout one 0.24 µm line carried both, which lifted the diode's sources 41 mV above the array's and the full scale by 14 % (design review R23). The benches of the block alone tie both ports to ground.
 
 We chose pmos followers with pmos current-source pull-ups for both rails.
 
@@ -54,7 +56,10 @@ We chose pmos followers with pmos current-source pull-ups for both rails.
      - reference branch, followers and their pull-ups
    * - VSS
      - supply
-     - ground and substrate
+     - ground and substrate, and the return of the followers and of every branch but the IREF diode
+   * - VSSREF
+     - supply
+     - return of the IREF diode's sources alone
 
 .. list-table:: Ports of rail_decap
    :header-rows: 1
@@ -172,9 +177,9 @@ The analog bias current stays under the plan's 0.13 mA even if the reference bra
 Layout
 ------
 
-layout/bias.py places the nmos devices in a row over a ptap bus and the pmos devices in a row of six wells under their ntap buses, one well for each body net (VDDA, the tail replica, the follower replica, VDDD, VSWH and VSWL). A channel between the rows holds one Metal3 track for each net. Every terminal reaches its track by a vertical stub, Metal2 from the nmos row and Metal4 from the pmos row, so the stubs never meet. The ports are Metal1 pads at the channel's left end. layout/rail_decap.py stacks the capacitors in rows of two devices for each rail, VSWH on the left, with a ptap bus under every row. Metal2 spines join the gate bars of each rail and the ptap buses.
+layout/bias.py places the nmos devices in a row over a ptap bus and the pmos devices in a row of six wells under their ntap buses, one well for each body net (VDDA, the tail replica, the follower replica, VDDD, VSWH and VSWL). A channel between the rows holds one Metal3 track for each net, with VSS on the lowest, so that the level above can widen its line from the port downwards. Every terminal reaches its track by a vertical stub, Metal2 from the nmos row and Metal4 from the pmos row, so the stubs never meet. The ports are Metal1 pads at the channel's left end. A Metal5 bus 6 µm wide over the channel, joined to the VSS track by via stacks every 2 µm, carries the rail followers' return to the port's edge, where dac8 takes it on. With the 0.24 µm track alone the extracted dac8 held the whole block's ground 39 mV above the VSS pin at tt, and the IREF diode's body with it (design review R23). layout/rail_decap.py stacks the capacitors in rows of two devices for each rail, VSWH on the left, with a ptap bus under every row. Metal2 spines join the gate bars of each rail and the ptap buses.
 
-.. list-table:: Layouts with the present sizes, in the record run of commit b8ae39d
+.. list-table:: Layouts with the present sizes, bias in the 2-core run of commit 1d40214 and rail_decap in the record run of commit b8ae39d
    :header-rows: 1
 
    * - cell
@@ -184,9 +189,9 @@ layout/bias.py places the nmos devices in a row over a ptap bus and the pmos dev
      - wiring (fF)
    * - bias
      - 42
-     - 322.6 × 37.5
-     - 12,090
-     - 1,200
+     - 322.6 × 38.0
+     - 12,271
+     - 1,229
    * - rail_decap
      - 64
      - 224.9 × 205.6

@@ -52,9 +52,9 @@ Operation
 Sign-off
 --------
 
-The sign-off figures come from ``.ci/run`` on a clean clone of commit cf434ad on two cores, which ran ``signoff run signoff/dac8.toml`` on the extracted layout and ended in SIGNOFF OPEN. We call it the 2-core run of commit cf434ad.
+The sign-off figures come from ``.ci/run`` on a clean clone of commit 1d40214 under ``taskset -c 0,1``, which ran ``signoff run signoff/dac8.toml`` on the extracted layout and ended in SIGNOFF OPEN after 35.8 minutes. We call it the 2-core run of commit 1d40214. Figures from earlier runs name their own.
 
-.. list-table:: Checks of dac8 in the 2-core run of commit cf434ad
+.. list-table:: Checks of dac8 in the 2-core run of commit 1d40214
    :header-rows: 1
 
    * - check
@@ -64,13 +64,23 @@ The sign-off figures come from ``.ci/run`` on a clean clone of commit cf434ad on
    * - LVS
      - 3,083 devices and 15 ports match
    * - extraction with wire resistance
-     - 71,225 resistors and 11,761 fF of wiring
+     - 75,084 resistors and 11,802 fF of wiring
    * - rebuilt schematic
      - cells/dac8.spice equals the rebuilt one
 
-The eight converter rows of the specification are measured by benches/static.py. A sweep of the extracted dac8 takes 15 to 20 minutes, so the bench runs outside CI and signoff/pending holds all eight (Timing of the converter's benches, section Static bench on the extracted converter). We ran it at the three corners and for tt sample 1 on the extracted dac8 of the present layout, and for tt samples 2 to 7 on the extracted dac8 of commit 704c9b7, before the bias block's VSS line was widened. We set the bench's SIGNOFF_ variables by hand, with a header of the kit's corner sections like signoff's and the sample's number as its seed, and ran four or six at a time. Every run passed the bench's check of the fingers against the loads. The checks in the table above are those of commit cf434ad, before the VSS line was widened.
+The eight converter rows of the specification are measured by benches/static.py. A sweep of the extracted dac8 takes 15 to 20 minutes, so the bench runs outside CI and signoff/pending holds all eight (Timing of the converter's benches, section Static bench on the extracted converter). signoff/dac8_static.toml adds the bench to the configuration with two rows of our own, which join signoff/dac8.toml with the bench.
 
-.. list-table:: Converter rows on the extracted dac8, outside CI
+- reference_ground holds the IREF diode's sources within 2 mV of the VSS pin at code 255 (static.reference_ground_mv). The extraction puts the pin's node at the middle of the source array's bottom band, under the pin's label.
+- full_scale_design holds the full-scale current within 3 % of 2.0 mA (static.full_scale_error_pct), which leaves the specification's 10 % to mismatch and the reference.
+
+We ran the bench on the layout of commit 3688a6d with these two commands, the first for tt and tt samples 1 to 7, the second for ss and ff. Each run had one thread, and every run passed the bench's check of the fingers against the loads.
+
+.. code-block:: none
+
+   signoff sim signoff/dac8_static.toml static --corner tt --samples 7 -j 8
+   signoff sim signoff/dac8_static.toml static --corner ss,ff --samples 0 -j 2
+
+.. list-table:: Converter rows on the extracted dac8 of commit 3688a6d, outside CI
    :header-rows: 1
 
    * - row
@@ -78,42 +88,76 @@ The eight converter rows of the specification are measured by benches/static.py.
      - tt
      - ss
      - ff
-     - tt sample 1
-     - tt samples 2 to 7, commit 704c9b7, worst
+     - tt samples 1 to 7, worst
    * - INL (LSB)
      - at most 0.5
-     - 0.00093
-     - 0.00083
+     - 0.00090
+     - 0.00081
      - 0.0011
-     - 0.093
-     - 0.086, sample 2
+     - 0.160, sample 7
    * - DNL (LSB)
      - at most 0.5
-     - 0.00057
-     - 0.00049
-     - 0.00068
-     - 0.048
-     - 0.050, sample 7
+     - 0.00056
+     - 0.00048
+     - 0.00066
+     - 0.043, sample 7
    * - full-scale current (mA)
      - 1.8 to 2.2
-     - 2.198
-     - 2.165
-     - 2.240
-     - 2.197
-     - 2.310, sample 7
+     - 1.997
+     - 1.997
+     - 1.997
+     - 1.983, sample 4
    * - analog current (mA)
      - at most 3
-     - 2.257
-     - 2.224
-     - 2.299
-     - 2.256
-     - 2.369, sample 7
+     - 2.055
+     - 2.055
+     - 2.055
+     - 2.062, sample 7
+   * - full-scale error, our row (%)
+     - at most 3
+     - 0.15
+     - 0.17
+     - 0.14
+     - 0.87, sample 4
+   * - reference ground, our row (mV)
+     - at most 2
+     - 1.093
+     - 1.091
+     - 1.095
+     - 1.096, sample 1
 
-The full-scale current misses its bound at ff and has almost none left at tt, where the flat schematic gives 2.0005 mA. An operating point of the extracted dac8 of commit 704c9b7 at code 0 and tt shows why. The sources of the bias block's devices sat 41 mV above ground, and those of the array's unit sources 0.3 mV, so the IREF diode's gate-source voltage was 41 mV lower than that of each array source, and each source copied 14 % more than I_u (2.288 mA of full scale). The bias block's VSS leaves through one Metal1 port and a Metal3 line on the top level, and the 2.3 mA that the rail followers in the block draw from VDDD returns through it. That line was 0.24 µm wide over its whole length. It is now 2.5 µm wide from where the VSWH line above it ends, which brought the full scale at tt from 2.288 mA to 2.198 mA and at ff from 2.351 mA to 2.240 mA. For its first 11 µm the line runs between the VDDD and VSWH lines at the block's port pitch of 0.56 µm, and the block's own VSS track carries the same current, so the rest of the drop lies there. Joining the block's VSS to the source array's band through via arrays at the port, or a bias cell with a wider VSS port, would remove it. We have not drawn either yet, so the two full-scale rows stand on signoff/pending as true misses.
+- Every row meets its bound in every run. The 30 samples of the Monte Carlo rows were not run, and the rows stay on signoff/pending until the bench runs in CI.
+- The carry agreement, the transistor-level steps 3 to 4 and 127 to 128 and the INL at 128 against the loop's, read at most 1.0e-5 LSB (sample 5), against the 0.05 LSB that the plan asks.
+- On a flat copy of cells/dac8.spice of commit 704c9b7, which a scratch script of ours wrote with the extracted net names and which is not in the repository, the same bench read 0.00025 LSB of INL, 2.0005 mA of full scale and 2.060 mA of analog current at tt, and at most 0.114 LSB of INL over the first seven tt samples.
 
-- INL, DNL and the analog current meet their bounds with wide margin in every run.
-- The carry agreement, the transistor-level steps 3 to 4 and 127 to 128 and the INL at 128 against the loop's, read at most 2.3e-5 LSB, against the 0.05 LSB that the plan asks.
-- On a flat copy of cells/dac8.spice, which a scratch script of ours wrote with the extracted net names and which is not in the repository, the same bench read 0.00025 LSB of INL, 2.0005 mA of full scale and 2.060 mA of analog current at tt, and at most 0.114 LSB of INL over the first seven tt samples.
+The reference's ground
+~~~~~~~~~~~~~~~~~~~~~~
+
+The first top layout read a full scale of 2.198 mA at tt and 2.240 mA at ff, and up to 2.310 mA over tt samples 2 to 7 (commit 704c9b7). The rail followers' 2.3 mA returned on the line that also grounded the IREF diode, which lifted the diode's sources 41 mV above the array's, so each source copied 14 % more than I_u (design review R23). The diode now returns on VSSREF, a line of its own, and the followers on other lines (section Layout). We reached the present drawing in three attempts, each run with the commands above.
+
+.. list-table:: Attempts at the reference's ground
+   :header-rows: 1
+
+   * - attempt
+     - drawing
+     - full scale (mA)
+     - reference ground (mV)
+   * - 1
+     - VSSREF on a line of its own, with a lone via at each turn. The block's VSS on a wide Metal3 line and Metal5 to the pin
+     - 1.919 to 1.940 over tt samples 1 to 6
+     - 1.565 to 1.575
+   * - 2
+     - as 1, with a Metal5 bus over the bias block's channel for the followers' return
+     - 2.0013 at tt, 2.0004 at ss, 2.0023 at ff
+     - 1.597 to 1.600
+   * - 3, commit 3688a6d
+     - as 2, with VSSREF 1 µm wide past the VDDD column and via arrays at its turns
+     - 1.997 at every corner, 1.983 to 2.004 over tt samples 1 to 7
+     - 1.084 to 1.096
+
+In attempt 1 the diode's sources stood at the band's potential, but its body did not. An operating point at code 255 and tt of that extracted dac8, with the models' typical section, put the block's VSS and every body in the block 39.4 mV above the pin, while the diode's sources stood 1.5 mV above it. The followers' current crossed the block's 0.24 µm VSS track to its port. The lifted body lowered the diode's threshold, so each array source copied 3 to 4 % less than I_u. Attempt 2 carries the followers' current on a Metal5 bus from the followers to the block's edge (Bias block and switch rails, section Layout), and attempt 3 cuts the drop on VSSREF itself.
+
+We checked the figure once against a hand calculation. The diode's 31.4 µA on VSSREF, whose metal and vias sum to about 22 Ω from the kit's sheet and via resistances (88 mΩ per square and 9 Ω per via), gives 0.7 mV, and the band where VSSREF joins it stood 0.25 mV above the pin in the operating point of attempt 1. The sum, 0.95 mV, stands against the 1.09 mV that the bench prints. A second simulation, an operating point of the run's own deck and netlist at code 255 alone, read the four sources at 0.962, 1.028, 1.072 and 1.093 mV at tt, and the bench printed the farthest, 1.093 mV. The same sum for attempt 2, with a lone via at each turn and the thin line up to the column, gives 1.4 mV against 1.60 mV printed.
 
 The source array's rows in the sign-off read the converter's linearity early, with the extracted source array, the switch fingers and the loop of the static bench, but without the decoders. In the 2-core run of commit cf434ad the worst INL without mismatch was 0.00062 LSB (ff) and the worst DNL 0.00028 LSB (ff), both against 0.1. Over 30 samples at tt the worst INL was 0.166 LSB (sample 19) and the worst DNL 0.065 LSB (sample 26), both against 0.5 (Source and switch arrays).
 
@@ -134,16 +178,16 @@ Area and supply currents
      - 537.3 µm by 408.4 µm, 0.219 mm²
      - dac8.area_um2 of the 2-core run of commit cf434ad
    * - VDDA pin current
-     - 27.6 µA at tt, 27.4 µA at ss
-     - the bias branches on VDDA, from the static bench on the flat schematic
+     - 26.9 µA at tt
+     - the bias branches on VDDA, the static run at tt on the extracted dac8 of commit 3688a6d, its analog current less the full scale and IREF
    * - VDDD current, static
-     - 2.34 mA at tt, 2.30 mA at ss, 2.37 mA at ff
-     - the static bench on the extracted dac8, with CLK low, almost all of it the two rail followers
+     - 2.28 mA at tt, 2.25 mA at ss, 2.30 mA at ff
+     - the static runs on the extracted dac8 of commit 3688a6d, with CLK low, almost all of it the two rail followers
    * - VDDD current while switching
      - not measured
      - the dynamic benches, which are not built yet
 
-The analog current of the specification adds the full-scale current and IREF (31.4 µA) to the VDDA pin current. On the flat schematic at tt that gives 2.060 mA.
+The analog current of the specification adds the full-scale current and IREF (31.4 µA) to the VDDA pin current, 2.055 mA at tt on the extracted dac8 of commit 3688a6d.
 
 
 Schematic
@@ -174,7 +218,7 @@ The top level holds seven instances. The 65 tails keep the arrays' port names, s
      - D0 and D1 to ON0 and ON1
    * - xbias
      - bias_direct
-     - VBIAS, VCAS, VSWH, VSWL, VDDA, VDDD
+     - VBIAS, VCAS, VSWH, VSWL, VDDA, VDDD, VSS, and VSSREF on VSS
    * - xdecap
      - rail_decap
      - VSWH, VSWL
@@ -192,7 +236,8 @@ We stack the arrays as the floorplan has them and put the blocks that serve them
 - bias_direct is mirrored so that its ports face a set of Metal4 columns between it and the arrays. VBIAS and VCAS run under the source array to its spines on Metal3, and the VBIAS column goes on down to the IREF pin.
 - rail_decap stands on the left as high as the switch array. Its VSWH, VSWL and VSS spines join the columns on 3 um Metal3 lines near the switch array's top, so that little of the column lies between the decoupling and the rails. The VSWH, VSWL, VDDD and VSS columns are 2.5 um wide.
 - Supply lines on Metal3 over the switch array carry VSWH, VSWL, VSS and VDDD from the columns to the switch array's left straps, which run on up to them.
-- The bias block's VSS runs on Metal3 to the source array's band, 2.5 um wide from where the VSWH line above it ends, because the rail followers' current returns that way (section Sign-off).
+- The bias block has two grounds (Bias block and switch rails, section Circuit). VSSREF returns the IREF diode's sources alone. It runs on a Metal4 column 1 µm wide of its own up to the height of the source array's centre, and on Metal3 into the array's VSS band there, so the diode's sources stand where the array's sources stand.
+- The block's VSS returns the rail followers' 2.3 mA. It leaves the port on a Metal3 line that widens to 2.5 µm at the block's edge, joins the VSS column through a via array, and goes down on Metal5 into the VSS pin at the pin's left end. No part of it is shared with VSSREF or with the band next to the array's sources.
 - The decoders' VDDD and VSS rails join Metal5 bars. The VDDD bar is fed by the switch array's left VDDD strap, which runs on to the VDDD pin. The VSS bar is fed by the switch array's right VSS strap.
 
 The full-scale current leaves through the source array's VSS band. The VSS port is a Metal5 pin over the whole bottom band, drawn down to the tile's edge, so the current reaches it along the band and not at one point. IOUTP and IOUTN leave on the switch array's 2 um Metal2 output straps, which run up to the tile's top edge.

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan of the project was reviewed once before any design work, and its static bench once more after the timing study. Every fault below was fixed in the plan, and none eased a requirement or a limit. This table tracks each finding through to the test or run that covers it in this repository. A row whose part is not built yet says so.
+The plan of the project was reviewed once before any design work, its static bench once more after the timing study, its compute-in-memory column a third time, and the converter's rows in CI a fourth time after the first top layout. Every fault below was fixed in the plan, and none eased a requirement or a limit. This table tracks each finding through to the test or run that covers it in this repository. A row whose part is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,39 @@ The static bench was planned again after the timing study, and one reviewer read
      - The plan counted 65 switch pairs and 0.25 pC an edge, while the slices hold 255 unit-width fingers a side.
      - The plan gives 255 fingers a side and 65 drivers, 1.3 pC in one edge, and about 54 pF on each rail.
      - The rails bench switches 63 cells of 4 units with the cells of 1 and 2 at ss and 3.0 V. The tool now sizes the rails from each slice's own latch and driver, 1.53 pC in the worst edge on 61.37 pF. In the record run of commit b8ae39d the rails stood within 13.0 mV (VSWH) and 15.5 mV (VSWL) of their quiet values at the next falling edge. ``similar-cells check dac8`` predicts the step from the decoupling against a schematic run of its own (Sizing method).
+
+Fourth round
+------------
+
+The first top layout read a full scale of up to 2.31 mA, and one static run of the extracted dac8 took 15 to 20 minutes. The plan then gave the IREF diode a ground of its own, set a cost of 60 s for a static run, let most Monte Carlo samples read two codes, and gave a new budget. One reviewer read the change with the earlier rounds. R20 to R22 belong to the static bench's move into CI, which is not made yet. The third round's rows, R15 to R19, come with the column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, in this repository
+   * - R20
+     - high
+     - The 2-core budget did not close once the static, column and dynamic benches joined CI, about 90 minutes against 60.
+     - Every line at or above its measured value less a measured cut, the glitch step alone in CI and the SFDR record outside it.
+     - Open. The static bench runs outside CI (signoff/dac8_static.toml), the column and dynamic benches are not built, and none of the three cuts is made (Timing of the converter's benches).
+   * - R21
+     - medium
+     - The iteration targets alone give a corner run of about 99 s, and node sets on the state nets would clamp them to the first code.
+     - A factorisation of 0.05 s, helpers at the first point of each code and at the cold start, node sets on the bias lines alone, and itl2 above the targets.
+     - Open. benches/static.py holds each code for two points and reads the second, but has no helpers yet. The plan's run on the extracted dac8 of commit c3e978b spent 0.197 s a factorisation.
+   * - R22
+     - medium
+     - Samples that read codes 128 and 255 alone would leave the carry agreement to the corner runs, which have no mismatch.
+     - Sample 1 reads all seven codes and holds the agreement row with mismatch.
+     - Open as planned. Every run of benches/static.py still reads all seven codes, so carry_agreement_lsb is printed at every sample of the runs outside CI. The pytest case with a misordered loop is not written yet.
+
+   * - R23
+     - high
+     - The rail followers' 2.3 mA and the IREF diode shared a 0.24 µm ground line, which lifted the diode's sources 41 mV above the array's, so every source copied 14 % more than I_u.
+     - The diode returns on a line of its own to the source array's VSS band next to its centre row, and the followers return to the VSS pin on another.
+     - The bias cell's port VSSREF takes the diode's four sources alone, and tests/test_dac8.py holds it on VSS at the top with nothing else on it. In dac8 it runs on a line of its own into the band, and the block's VSS goes to the pin on a Metal5 bus and wide lines (dac8 datasheet, sections Layout and The reference's ground). benches/static.py prints reference_ground_mv, the diode's sources against the VSS pin at code 255, and full_scale_error_pct, and signoff/dac8_static.toml holds them to 2 mV and 3 % until the bench runs in CI. tests/test_static.py finds the diode's sources by name in a case netlist and fails a netlist without them or without VSS. In the runs outside CI on the layout of commit 3688a6d the full scale read 1.997 mA at tt, ss and ff and 1.983 to 2.004 mA over tt samples 1 to 7, and the reference's ground at most 1.096 mV. The line of its own was not enough alone: the followers still lifted the block's ground, and the diode's body with it, by 39 mV on the block's own track, and the full scale read 3 to 4 % low until the Metal5 bus carried them.
