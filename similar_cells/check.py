@@ -342,9 +342,9 @@ def number(value):
     return f"{value:.4g}" if abs(value) >= 1e-3 or value == 0 else f"{value:.3e}"
 
 
-def report(rows):
-    lines = ["# Prediction check of dac8", "",
-             "Written by `similar-cells check dac8`. Each row is one prediction of the tool against its own simulation.", ""]
+def report(rows, block="dac8"):
+    lines = [f"# Prediction check of {block}", "",
+             f"Written by `similar-cells check {block}`. Each row is one prediction of the tool against its own simulation.", ""]
     group = None
     for row in rows:
         if row.group != group:

@@ -1,0 +1,2 @@
+[supply]
+output_swing_v = 0.5
