@@ -4,10 +4,10 @@ HDL21 = .venv-hdl21/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: dac8 sizes design check netlists layout signoff test clean
+.PHONY: all sizes design check netlists layout signoff test clean
 
 # MAIN JOB
-dac8: sizes check netlists layout signoff
+all: sizes check netlists layout signoff
 
 # VENVS
 .venv/bin/similar-cells: pyproject.toml
@@ -25,13 +25,16 @@ $(HDL21): generators/requirements.txt
 sizes: $(TOOL)
 	$(TOOL) process --output build/design/process.toml --work build/process
 	$(TOOL) size dac8 --process design/process.toml --output build/design/dac8.sizes.toml
+	$(TOOL) size cim16 --process design/process.toml --output build/design/cim16.sizes.toml
 
 check: $(TOOL)
 	$(TOOL) check dac8
+	$(TOOL) check cim16
 
 design: $(TOOL)
 	$(TOOL) process --output design/process.toml --work build/process
 	$(TOOL) size dac8
+	$(TOOL) size cim16
 
 # VIEWS
 netlists: $(HDL21)
@@ -41,6 +44,7 @@ netlists: $(HDL21)
 	$(HDL21) generators/decoder.py --out build/netlists
 	$(HDL21) generators/switch_array.py --sizes design/dac8.sizes.toml --out build/netlists
 	$(HDL21) generators/dac8.py --sizes design/dac8.sizes.toml --out build/netlists
+	$(HDL21) generators/cim16.py --sizes design/cim16.sizes.toml --out build/netlists
 
 layout:
 	mkdir -p build/gds
@@ -59,8 +63,12 @@ layout:
 	klayout -zz -r layout/dac8.py -rd sizes=design/dac8.sizes.toml -rd out=build/gds/dac8.gds
 
 # SIGN-OFF
+# Both blocks run, and the target fails when either does.
 signoff:
-	signoff run signoff/dac8.toml
+	status=0; \
+	signoff run signoff/dac8.toml || status=1; \
+	signoff run signoff/cim16.toml || status=1; \
+	exit $$status
 
 test: $(TOOL) $(HDL21)
 	.venv/bin/python -m pytest -q

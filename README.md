@@ -10,7 +10,7 @@ Two commands do all set-up on a fresh machine.
 
 | command | what it does |
 | --- | --- |
-| `make dac8` | sizes the DAC (`similar-cells process` and `similar-cells size dac8`), checks every prediction (`similar-cells check dac8`), builds the netlists and layouts, and runs the sign-off |
+| `make all` | sizes the DAC and the column (`similar-cells process`, `similar-cells size dac8` and `similar-cells size cim16`), checks every prediction (`similar-cells check dac8` and `similar-cells check cim16`), builds the netlists and layouts, and runs the sign-off of both blocks |
 | `make test` | runs the tool's tests |
 
 `make design` renews the committed process data and sizes in design/ after a change of the target. The views and benches always read the committed sizes file, so a patch to it reaches every view.
@@ -22,10 +22,12 @@ The tool's commands are:
 | `similar-cells process` | the kit's mismatch library, ngspice sweeps at tt, ss and ff | design/process.toml |
 | `similar-cells size dac8` | design/dac8.target.toml, design/process.toml, ngspice runs of the unit's stack and of each slice's latch and driver | design/dac8.sizes.toml |
 | `similar-cells check dac8` | the target, sizes and process data, the schematics in cells/ for the rail step, ngspice | build/check/dac8/report.md, one row per prediction against its own simulation |
+| `similar-cells size cim16` | design/cim16.target.toml, design/process.toml, the DAC's I_u from design/dac8.sizes.toml, ngspice runs of the row and the mirror | design/cim16.sizes.toml |
+| `similar-cells check cim16` | the target, sizes and process data, ngspice | build/check/cim16/report.md |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges the layouts, netlists and benches that the project builds. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of unmet figures and unbuilt parts, which CI prints.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges the layouts, netlists and benches that the project builds, with `signoff run signoff/dac8.toml` for the converter and `signoff run signoff/cim16.toml` for the column. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of unmet figures and unbuilt parts, which CI prints.
 
 The converter's static bench does not fit CI yet, and runs on its own with `signoff sim signoff/dac8_static.toml static` (Timing of the converter's benches, section Static bench on the extracted converter).
 
