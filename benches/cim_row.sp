@@ -14,7 +14,7 @@ xfoot4 F3 VG 0 0 sg13_hv_nmos w={w_source} l={l_source} m=4 mm_ok=0
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vdd}
 vx X 0 {vdd}
-vwl WL 0 0
+vwl WL 0 {vdd}
 vbl BL 0 {vdd}
 vblb BLB 0 0
 vcl CL 0 {vdd-cl_below_vdda}
@@ -22,9 +22,9 @@ vcl CL 0 {vdd-cl_below_vdda}
 xdut CL X WL BL BLB VG VDDA VDDD 0 cim_row
 
 * WEIGHT
-* WL stays low and the nodeset starts the latch at one. A latch that fell to zero would carry no row
-* current, and its sample would throw the spread far past the bound.
-.nodeset v(xdut.q)={vdd} v(xdut.qb)=0
+* WL is high with BL at VDDD and BLB low, so the operating point writes a one. A nodeset with WL low
+* left the latch at zero in samples at ss and -40 C and at ff, 85 C and 3.0 V, and a latch at zero
+* carries no row current.
 
 .control
 set num_threads=1
