@@ -16,7 +16,7 @@ The plan of the project was reviewed once before any design work, its static ben
      - high
      - The column's foot diode was fed from IOUTP, which only sinks, so I_col was zero at every code.
      - IOUTP sinks from a PMOS mirror whose input a regulated stage holds inside VDDA − 0.5 V to VDDA.
-     - Not built yet. The compute-in-memory column stands as cim16:all in signoff/pending.
+     - cim16's mirror takes IIN on 16 pmos units whose gate an amplifier drives, so that IIN sits at VREF, about 0.35 V under VDDA. The column bench's row compliance holds IIN inside the window at every code from 16 to 255 at every corner, on the schematic (cim16 datasheet, section Sign-off).
    * - R2
      - high
      - unit_cell ran its cascode and switch at a quarter of a unary cell's current density, so the switch low level and the impedance proved there did not hold in the array.
@@ -61,7 +61,7 @@ The plan of the project was reviewed once before any design work, its static ben
      - low
      - The column's row sources, sized at one column current, fell into weak inversion at code 1 with about 28 % spread.
      - The column's table states its lowest code, and the row source is sized there with the gm/ID form.
-     - Not built yet (cim16:all in signoff/pending).
+     - design/cim16.target.toml serves DAC codes 16 to 255, and ``similar-cells size cim16`` takes the row source's area from equation 10 in its gm/ID form at code 16. The row bench holds the row's spread at code 16 over 60 samples at every corner, and ``similar-cells check cim16`` holds the prediction to its own 60-seed run.
 
 Second round
 ------------
@@ -98,10 +98,50 @@ The static bench was planned again after the timing study, and one reviewer read
      - The plan gives 255 fingers a side and 65 drivers, 1.3 pC in one edge, and about 54 pF on each rail.
      - The rails bench switches 63 cells of 4 units with the cells of 1 and 2 at ss and 3.0 V. The tool now sizes the rails from each slice's own latch and driver, 1.53 pC in the worst edge on 61.37 pF. In the record run of commit b8ae39d the rails stood within 13.0 mV (VSWH) and 15.5 mV (VSWL) of their quiet values at the next falling edge. ``similar-cells check dac8`` predicts the step from the decoupling against a schematic run of its own (Sizing method).
 
+Third round
+-----------
+
+The column's part of the plan and its locked table were read by one reviewer with the requirements, the plan and the earlier rounds, hunting faults at the limits of its range, in mode changes and against its budgets. The column is built at schematic level, so each row's figure holds on the schematic item of signoff/cim16.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, in this repository
+   * - R15
+     - high
+     - The row source sized by equation 11 to 4.17 % sat above the table's 4.0 %, and a 60-sample estimate would read it above the bound in about two thirds of draws.
+     - A design target of 3.2 % at ff and −40 °C, and the margin printed at every corner.
+     - design/cim16.target.toml holds the design target, and ``similar-cells size cim16`` sizes the area for it. ``similar-cells check cim16`` holds the simulated spread at most 0.85 of the bound at every corner on the same 60 seeds, and the row bench's row_sigma holds the bound. The length that the row against the foot asks for leaves the row well under the target (cim16 datasheet, section Sizing).
+   * - R16
+     - high
+     - Nothing set the row's overdrive from code 255, so every row was in triode at the top code.
+     - The row source is sized from the highest I_col, 137.5 µA, so that it stays in saturation at ss and 3.0 V, and equation 10 then gives the area.
+     - ``similar-cells size cim16`` finds W/L by runs at ss and 137.5 µA, and ``similar-cells check cim16`` holds the row source and the x switch in saturation at codes 16 and 255 at every corner. The fault row_at_unit_density of signoff/cim16.toml draws the row source at the DAC unit's density and must fail gain_corners.
+   * - R17
+     - high
+     - The compute current summed on the write bit line, which could not pull a stored one below the latch's trip point, so every written zero was lost.
+     - A compute line CL that only the x switches touch. BL and BLB serve the write drivers alone.
+     - tests/test_cim16_netlists.py holds the x switches alone on CL and BL and BLB on the access devices and drivers alone. The pattern bench writes and reads back all-zero, all-one, checkerboard and walking-one patterns at every corner.
+   * - R18
+     - medium
+     - The overhead row subtracted a current that the VDDA pin never carries, so a stage drawing 2 mA passed.
+     - The VDDA pin current through its own 0 V source less the fixture current into the mirror input, all rows on, code 255.
+     - benches/cim_column.sp reads VDDA through a 0 V source of its own, and tests/test_cim16_benches.py checks the figure against a hand sum and a case at 0.26 mA that exceeds the bound.
+   * - R19
+     - medium
+     - A foot of one row device scaled every row by its own error, so the gain spread was about 4.1 % and 13 to 22 % of dice missed ±5 %.
+     - A foot of 16 row devices, four in series by four in parallel, and the gain row over the 30 samples.
+     - The generator draws the foot as 16 devices of the row source, each with its own mismatch, and tests/test_cim16_netlists.py holds it. The column bench's gain row runs over 30 samples at tt and at every corner. The stack of four carries more than one row source in the kit's model, which sets most of the gain error (cim16 datasheet, section Sign-off).
+
 Fourth round
 ------------
 
-The first top layout read a full scale of up to 2.31 mA, and one static run of the extracted dac8 took 15 to 20 minutes. The plan then gave the IREF diode a ground of its own, set a cost of 60 s for a static run, let most Monte Carlo samples read two codes, and gave a new budget. One reviewer read the change with the earlier rounds. R20 to R22 belong to the static bench's move into CI, which is not made yet. The third round's rows, R15 to R19, come with the column.
+The first top layout read a full scale of up to 2.31 mA, and one static run of the extracted dac8 took 15 to 20 minutes. The plan then gave the IREF diode a ground of its own, set a cost of 60 s for a static run, let most Monte Carlo samples read two codes, and gave a new budget. One reviewer read the change with the earlier rounds. R20 to R22 belong to the static bench's move into CI, which is not made yet.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +156,7 @@ The first top layout read a full scale of up to 2.31 mA, and one static run of t
      - high
      - The 2-core budget did not close once the static, column and dynamic benches joined CI, about 90 minutes against 60.
      - Every line at or above its measured value less a measured cut, the glitch step alone in CI and the SFDR record outside it.
-     - Open. The static bench runs outside CI (signoff/dac8_static.toml), the column and dynamic benches are not built, and none of the three cuts is made (Timing of the converter's benches).
+     - Open. The static bench runs outside CI (signoff/dac8_static.toml), the dynamic benches are not built, and none of the three cuts is made. The column's benches run in CI (Timing of the converter's benches).
    * - R21
      - medium
      - The iteration targets alone give a corner run of about 99 s, and node sets on the state nets would clamp them to the first code.

@@ -465,3 +465,59 @@ We ran ``.ci/run`` on a clean clone of commit cf434ad under ``taskset -c 0,1`` w
 - The decoder bench now takes 327 s of runs against 919 s in the run of commit b8ae39d, as its shorter sequence of code changes predicted.
 - The fault run redraws every layout, dac8 among them, and took 529 s against 562 s in the run of commit b8ae39d, so the top's layout script adds nothing that shows (R13).
 - dac8's extraction has 71,225 resistors and 11,761 fF of wiring, and the pex line of 585 s is mostly that extraction.
+
+CI of commit 0b4edac on 2 cores, with the column
+------------------------------------------------
+
+Commit 0b4edac adds the column's tool, netlists, benches and sign-off, and gives the IREF diode a ground of its own. We ran ``.ci/run`` on a clean clone of it under ``taskset -c 0,1`` with an empty HOME and nothing else on those cores. It passed in 48.4 minutes (2,903 s), and both sign-offs ended in SIGNOFF OPEN. Steps come from the times of the files that each step writes, check times from each report.json, and bench lines are sums of single runs from the times of their run folders.
+
+.. list-table:: CI of commit 0b4edac on 2 cores
+   :header-rows: 1
+
+   * - line of the plan
+     - budget (min)
+     - measured
+   * - set-up (apt, two venvs)
+     - 0.5
+     - 172 s
+   * - pytest
+     - 2.5
+     - 321 s, 704 tests
+   * - process data, sizing and the prediction check
+     - 2
+     - 48 s of process data and both sizings, 58 s of ``check dac8`` and 18 s of ``check cim16``
+   * - netlists and layouts
+     - 1
+     - 59 s
+   * - DRC, LVS and extraction
+     - 7
+     - 167 s, 151 s and 670 s, side by side with the benches
+   * - unit, switching and cell4 benches
+     - 10
+     - 1,361 s (183 unit runs), 813 s and 26 s of runs
+   * - decoder, bias and rails benches
+     - 4.5
+     - 333 s, 47 s and 221 s of runs
+   * - array bench
+     - 2.5
+     - 279 s of runs (33)
+   * - static bench
+     - 16.5
+     - not run in CI (dac8 datasheet, section Sign-off)
+   * - glitch step of the dynamic bench
+     - 2.5
+     - not built
+   * - fault run
+     - 6
+     - 521 s for the converter's six entries and 37 s for the column's one
+   * - cim16 benches on the schematic
+     - 5
+     - 51 s (180 row runs), 246 s (33 column runs) and 163 s (3 pattern runs), 265 s of the spec check
+   * - total
+     - 60
+     - 2,903 s, the converter's sign-off 2,076 s and the column's 302 s
+
+- The column's benches take 460 s of runs, 265 s on two cores, inside their 5 minutes.
+- Set-up and pytest sit well over their lines. Set-up installs both venvs without a pip cache, and pytest has grown to 704 tests. The plan's cut of pytest to what the project computes is not made yet.
+- The extraction took 670 s against 454 s in the run of commit 1d40214, with the same dac8 layout. It runs beside the benches, so the two runs shared their cores differently, and we have not found another cause.
+- The 48.4 minutes leave about 12 for the static bench (16.5 in the plan) and the glitch step (2.5), so the budget does not close until the plan's three cuts are made.

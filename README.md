@@ -23,7 +23,7 @@ The tool's commands are:
 | `similar-cells size dac8` | design/dac8.target.toml, design/process.toml, ngspice runs of the unit's stack and of each slice's latch and driver | design/dac8.sizes.toml |
 | `similar-cells check dac8` | the target, sizes and process data, the schematics in cells/ for the rail step, ngspice | build/check/dac8/report.md, one row per prediction against its own simulation |
 | `similar-cells size cim16` | design/cim16.target.toml, design/process.toml, the DAC's I_u from design/dac8.sizes.toml, ngspice runs of the row and the mirror | design/cim16.sizes.toml |
-| `similar-cells check cim16` | the target, sizes and process data, ngspice | build/check/cim16/report.md |
+| `similar-cells check cim16` | the target and sizes, ngspice | build/check/cim16/report.md, one row per prediction against its own simulation |
 
 ## Sign-off
 
