@@ -22,7 +22,7 @@ Circuit
      - description
    * - IIN
      - in
-     - the mirror's input, which the DAC's IOUTP sinks code · I_u from, held inside VDDA − 0.5 V to VDDA
+     - the mirror's input, which the DAC's IOUTP sinks code · I_u from, held inside VDDA − 0.5 V to VDDA at a steady code. A step of the DAC code pulls it below VDDA − 0.5 V until the regulation amplifier has slewed, the longer the larger the step.
    * - CL
      - out
      - compute line, I_CL = I_col · Σ x_i w_i, specified at VDDA − 0.5 V
@@ -256,3 +256,4 @@ Open points
 - The write drivers write one row at a time. They lost BLB with eight rows on at once.
 - The drop from VDDA to VREF is a share of VDDA less the bias diode's V_GS, so IIN sits 0.30 V under VDDA at ss and 0.40 V at ff, and the compliance margin is least at ff, 99 mV. We have not drawn the amplifier's offset over samples.
 - The 1 pF on IIN stands for the DAC's output and is our estimate. The regulation loop's phase margin stayed between 77 and 88 degrees with 0 to 3 pF there in the schematic study that chose the sizes, outside the repository.
+- A large step of the DAC code fails the window. The amplifier slews PG through the Miller capacitor, so IIN leaves the DAC's output range and I_CL must settle again before a compute is valid. No row of the table covers this.

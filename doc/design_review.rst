@@ -16,7 +16,7 @@ The plan of the project was reviewed once before any design work, its static ben
      - high
      - The column's foot diode was fed from IOUTP, which only sinks, so I_col was zero at every code.
      - IOUTP sinks from a PMOS mirror whose input a regulated stage holds inside VDDA − 0.5 V to VDDA.
-     - cim16's mirror takes IIN on 16 pmos units whose gate an amplifier drives, so that IIN sits at VREF, about 0.35 V under VDDA. The column bench's row compliance holds IIN inside the window at every code from 16 to 255 at every corner, on the schematic (cim16 datasheet, section Sign-off).
+     - cim16's mirror takes IIN on 16 pmos units whose gate an amplifier drives, so that IIN sits at VREF, about 0.35 V under VDDA. The column bench's row compliance holds IIN inside the window at every code from 16 to 255 at every corner in DC, on the schematic (cim16 datasheet, section Sign-off).
    * - R2
      - high
      - unit_cell ran its cascode and switch at a quarter of a unary cell's current density, so the switch low level and the impedance proved there did not hold in the array.
